@@ -1,0 +1,94 @@
+# cictherm: build, benches and tests.
+#   make           build everything from source (d_cosim library, logic benches, the DAC netlist check)
+#   make demo      one whole-circuit conversion at the typical corner
+#   make test      what CI runs: build, pytest, signoff on every configuration, the pending list
+#   make logic-run / reset-run   the logic benches alone (command benches of the sign-off)
+# Tools are taken from PATH: ngspice (with vlnggen), verilator, iverilog, python3, signoff.
+
+PYTHON   ?= python3
+NGSPICE  ?= ngspice
+VLNGGEN  ?= $(shell dirname $$(readlink -f $$(command -v $(NGSPICE))))/../share/ngspice/scripts/vlnggen
+BUILD    := build
+RTL      := rtl/cictherm_sar.sv
+CONFIGS  := $(sort $(wildcard signoff/*.toml))
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+COSIM_SO := $(BUILD)/cosim/cictherm_sar_cosim.so
+LOGIC_TB := $(BUILD)/tb/logic/tb
+RESET_TB := $(BUILD)/tb/reset.vvp
+
+.PHONY: setup tools all cosim logic reset cdac-check logic-run reset-run pytest signoff pending test demo clean
+
+all: tools cosim logic reset cdac-check
+
+# ---- set-up: the Python packages that the project imports; the EDA tools must be on PATH ----
+setup: $(BUILD)/.setup
+$(BUILD)/.setup: requirements.txt
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+tools:
+	@for t in $(NGSPICE) verilator iverilog vvp signoff; do \
+	  command -v $$t >/dev/null 2>&1 || { echo "missing tool: $$t (needed on PATH)"; exit 1; }; done
+	@test -f $(VLNGGEN) || { echo "missing ngspice's vlnggen script at $(VLNGGEN)"; exit 1; }
+
+# ---- the logic inside ngspice: d_cosim library built by ngspice's vlnggen ----
+cosim: $(COSIM_SO)
+$(COSIM_SO): rtl/cictherm_sar_cosim.v $(RTL)
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && $(NGSPICE) -b -q $(VLNGGEN) -- ../../rtl/cictherm_sar_cosim.v ../../$(RTL) > vlnggen.log 2>&1 \
+	  || { tail -30 vlnggen.log; exit 1; }
+	test -f $@ || { tail -30 $(BUILD)/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+# ---- logic benches ----
+logic: $(LOGIC_TB)
+$(LOGIC_TB): tb/tb_cictherm_sar.sv $(RTL)
+	mkdir -p $(BUILD)/tb
+	verilator --binary --timing -Wno-fatal -O1 --top-module tb_cictherm_sar \
+	  -Mdir $(BUILD)/tb/logic -o tb tb/tb_cictherm_sar.sv $(RTL) > $(BUILD)/tb/logic.build.log 2>&1 \
+	  || { tail -30 $(BUILD)/tb/logic.build.log; exit 1; }
+
+reset: $(RESET_TB)
+$(RESET_TB): tb/reset_cictherm_sar.sv $(RTL)
+	mkdir -p $(BUILD)/tb
+	iverilog -g2012 -o $@ tb/reset_cictherm_sar.sv $(RTL)
+
+# The sign-off's command benches: each prints its figure as its last line.
+logic-run: $(LOGIC_TB)
+	@$(LOGIC_TB) | grep -v '^- '
+
+reset-run: $(RESET_TB)
+	@vvp -n $(RESET_TB) | grep -v 'finish called'
+
+# ---- the DAC netlist is generated: check that the committed file is the generator's ----
+cdac-check:
+	$(PYTHON) circuits/gen_cdac.py --out $(BUILD)/cictherm_cdac.spice
+	cmp $(BUILD)/cictherm_cdac.spice circuits/cictherm_cdac.spice \
+	  || { echo "circuits/cictherm_cdac.spice differs from its generator's output"; exit 1; }
+
+# ---- tests ----
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending (figures not yet met, parts not yet built)"; cat signoff/pending
+
+test: setup all pytest
+	@$(MAKE) --no-print-directory pending
+	@status=0; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  signoff run $$c > $(BUILD)/signoff.$$(basename $$c .toml).log 2>&1; rc=$$?; \
+	  cat $(BUILD)/signoff.$$(basename $$c .toml).log; \
+	  [ $$rc -eq 0 ] || status=1; \
+	done; exit $$status
+
+# ---- one conversion at typical: code, temperature estimate, t_valid, analog current ----
+demo: setup all
+	$(PYTHON) benches/demo.py
+
+clean:
+	rm -rf $(BUILD)

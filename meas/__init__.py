@@ -1,0 +1,1 @@
+"""Measurement code of cictherm: reading ngspice output, codes, DNL, trim, worst-of."""
