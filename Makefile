@@ -63,7 +63,7 @@ reset-run: $(RESET_TB)
 
 # ---- the DAC netlist is generated: check that the committed file is the generator's ----
 cdac-check:
-	$(PYTHON) circuits/gen_cdac.py --out $(BUILD)/cictherm_cdac.spice
+	$(PYTHON) circuits/gen_cdac.py -o $(BUILD)/cictherm_cdac.spice
 	cmp $(BUILD)/cictherm_cdac.spice circuits/cictherm_cdac.spice \
 	  || { echo "circuits/cictherm_cdac.spice differs from its generator's output"; exit 1; }
 

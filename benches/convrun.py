@@ -1,0 +1,111 @@
+"""Command benches made of whole-circuit conversions (benches/conv.sp) at several
+temperatures or with a supply step, at the corner's process and supply.
+
+  slope  conversions at -40 and 85 C: codes_per_c from the fractional codes (R7), and
+         from the integer codes (int_codes_per_c)
+  trim   conversions at -40, 0, 27, 55 and 85 C at the corner: trimmed at 27 and 85 C on
+         fractional codes, error_c = worst |error| over the five points
+  step   one conversion at the corner's temperature with VDDA stepped by -10 mV from
+         10 us after en (during CONVERT): step_err_lsb = |fractional code - 1024 mu|
+         (second review, case 1), step_in_convert = 1 when the step fell in CONVERT
+
+Each conversion is its own ngspice run in its own folder under $SIGNOFF_DIR, with the
+sign-off's header and netlist of this corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). Runs
+go two at a time. Exits non-zero when any run fails or gives no completed conversion.
+"""
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from meas import conv, trim  # noqa: E402
+
+PARALLEL = 2
+TEMPS = {"slope": [-40.0, 85.0], "trim": [-40.0, 0.0, 27.0, 55.0, 85.0]}
+STEP_V = -0.010
+STEP_START = 11e-6          # as in benches/conv.sp: en at 1 us, step from 10 us after en
+STEP_END = 12e-6
+
+
+def spiceinit():
+    pdk = os.environ["PDK_ROOT"]
+    osdi = Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        if not (osdi / name).exists():
+            raise SystemExit(f"missing {osdi / name}")
+        lines.append(f"osdi {osdi / name}")
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    return "\n".join(lines) + "\n"
+
+
+def deck(temp, dvstep):
+    body = (ROOT / "benches/conv.sp").read_text().split("\n", 1)[1]
+    body = body.replace("$ROOT", str(ROOT))
+    body = body.replace(".param dvstep=0", f".param dvstep={dvstep}")
+    head = [f"cictherm conversion at {temp} C (benches/convrun.py)",
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}"]
+    if temp is not None:
+        head.append(f".temp {temp}")
+    return "\n".join(head) + "\n" + body
+
+
+def run_one(tag, temp, dvstep):
+    d = Path(os.environ["SIGNOFF_DIR"]) / tag
+    d.mkdir(parents=True, exist_ok=True)
+    (d / ".spiceinit").write_text(spiceinit())
+    (d / "run.sp").write_text(deck(temp, dvstep))
+    with open(d / "run.log", "w") as log:
+        rc = subprocess.call(["ngspice", "-b", "run.sp"], cwd=d, stdout=log,
+                             stderr=subprocess.STDOUT)
+    logtext = (d / "run.log").read_text()
+    bad = [ln for ln in logtext.splitlines() if ln.lower().lstrip().startswith("error")][:5]
+    if rc != 0 or bad:
+        raise SystemExit(f"ngspice failed in {d} (exit {rc}): {bad}")
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    fig = conv.analyse(d / "conv_wave.txt", header, cells,
+                       conv.env_float("SIGNOFF_VDD"), conv.env_float("SIGNOFF_VDDD"))
+    if not fig.get("completed"):
+        raise SystemExit(f"no completed conversion in {d}")
+    return fig
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    if mode in TEMPS:
+        temps = TEMPS[mode]
+        with ThreadPoolExecutor(PARALLEL) as pool:
+            figs = list(pool.map(lambda tp: run_one(f"t{tp:+.0f}", tp, 0.0), temps))
+        for tp, f in zip(temps, figs):
+            tag = f"{'m' if tp < 0 else ''}{abs(tp):.0f}"
+            print(f"code_{tag} = {f['code']}")
+            print(f"frac_code_{tag} = {f['frac_code']:.4f}")
+            print(f"mu_1024_{tag} = {f['mu_1024']:.4f}")
+        fr = [f["frac_code"] for f in figs]
+        ic = [f["code"] for f in figs]
+        if mode == "slope":
+            print(f"int_codes_per_c = {trim.slope(temps, ic):.5f}")
+            print(f"codes_per_c = {trim.slope(temps, fr):.5f}")
+        else:
+            errs = trim.trim_errors(temps, fr)
+            for tp, e in zip(temps, errs):
+                tag = f"{'m' if tp < 0 else ''}{abs(tp):.0f}"
+                print(f"err_{tag}_c = {abs(e):.4f}")
+            print(f"error_c = {max(abs(e) for e in errs):.4f}")
+    elif mode == "step":
+        f = run_one("step", None, STEP_V)
+        conv.print_figures(f)
+        inside = f["t_smp_fall_us"] * 1e-6 < STEP_START and STEP_END < f["t_done_us"] * 1e-6
+        print(f"step_err_lsb = {f['frac_err_lsb']:.4f}")
+        print(f"step_in_convert = {1 if inside else 0}")
+    else:
+        raise SystemExit("usage: convrun.py slope|trim|step")
+
+
+if __name__ == "__main__":
+    main()
