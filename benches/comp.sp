@@ -1,0 +1,309 @@
+* cictherm comparator and vcm buffer bench (R4, R6, R2): preamp gain and tau, Vds margins at
+* +-25 mV, decisions at +-60 uV after a large opposite overdrive, cmp timing, offset estimate,
+* supply currents, power-down leakage, and the threshold shift for a -10 mV VDDA step in hold.
+
+* ---- STAND-IN for cictherm_bias (the real core is designed in parallel). Swap for:
+*   Xb VDDA 0 en vbp vbn bias_ok cictherm_bias
+* I_u = c*(kT/q)/R_rppd: 2 uA at tt, 27 C, PTAT and inversely proportional to the kit's
+* rppd like the real core, fed to a diode-connected PMOS unit and NMOS unit. en low puts
+* vbp at VDDA and vbn at VSS.
+.subckt standin_bias VDDA VSS en vbp vbn bias_ok
+Bv vp VSS V='1.9716*8.617333e-5*(temper+273.15)'
+Vs vp vr 0
+XRr vr VSS VSS rppd w=0.5u l=50u b=0
+Bp vbp VSS I='i(Vs)*(v(en,VSS) > 0.6 ? 1 : 0)'
+Bn VDDA vbn I='i(Vs)*(v(en,VSS) > 0.6 ? 1 : 0)'
+XPd vbp vbp VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNd vbn vbn VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Gpu VDDA vbp cur='v(VDDA,vbp)*(v(en,VSS) > 0.6 ? 1e-13 : 1e-3)'
+Gpd vbn VSS cur='v(vbn,VSS)*(v(en,VSS) > 0.6 ? 1e-13 : 1e-3)'
+Bok bias_ok VSS V='v(en,VSS)'
+.ends standin_bias
+
+* ---- supply (steps -10 mV at 13.30 us, during the hold, before bit 6) ----
+Vdd VDDA 0 PWL(0 {vdd} 13.3u {vdd} 13.3002u {vdd-0.01})
+* corner temperature as a node, for kT/q
+Btk tk 0 V='temper+273.15'
+
+* ---- controls: PWL for the transient plus a DC offset that holds en = smpt = 1 for the
+* DC/AC analyses (set to 0 before the transient). 200 ps edges. ----
+* en rises at 1 us; TRACK (smpt = 1) 4..8 us; bit k starts at 8.25 + (k-1) us:
+* prst for its first 250 ns, strb in its last 250 ns.
+Vent ent 0 PWL(0 0 1u 0 1.0002u {vdd})
+Venx en ent DC {vdd}
+Vsmt smptt 0 PWL(0 0 4u 0 4.0002u {vdd} 8u {vdd} 8.0002u 0)
+Vsmx smpt smptt DC {vdd}
+Vpr prst 0 PULSE(0 {vdd} 8.25u 0.2n 0.2n 0.25u 1u 6)
+Vst strb 0 PULSE(0 {vdd} 9.0u 0.2n 0.2n 0.25u 1u 6)
+
+* ---- blocks; 0 V sources measure each block's supply current ----
+Xb VDDA 0 en vbp vbn bias_ok standin_bias
+Vdv VDDA vddv 0
+Xv vddv 0 en vbp vbn vcm cictherm_vcm
+Vdc VDDA vddc 0
+Xc vddc 0 en vbp vbn smpt top vcm prst strb cmp cictherm_comp
+
+* ---- stand-in top plate: C_A = 2.2 pF to VSS, C_B = 17.4 pF to the B bottoms, which rise
+* from VSS to VBH = 0.76 V in 1 us from TRACK start (front end's 8I). Top switch: ideal
+* 2 kohm (the cdac's own switch is not in this bench). Top at VSS before TRACK.
+* Vd (0 in the transient) sets top - vcm in the DC/AC analyses.
+Gtop vcm topi cur='v(vcm,topi)*(v(smpt) > 0.6 ? 5e-4 : 1e-13)'
+Vd top topi DC 0 AC 1
+Gtpd top 0 cur='v(top)*(v(actn) > 0.6 ? 5e-4 : 1e-13)'
+Vactt actt 0 PWL(0 {vdd} 4u {vdd} 4.0002u 0)
+Vactx actn actt DC {-vdd}
+Cta top 0 2.2p
+Ctb top bb 17.4p
+Vbb bb 0 PWL(0 0 4u 0 5u 0.76)
+* bit trials: a 1 pF coupling cap moves the floating top plate by the wanted input
+Ck top stp 1p
+Vstp stp 0 PWL(0 0)
+
+.nodeset v(xc.q)=0 v(xc.qb)={vdd}
+
+.control
+set num_threads=1
+save all
+let nfail = 0
+* ================= DC: gain, offset, margins (en = smpt = 1, vh = vcm) =================
+op
+let tkel = v(tk)
+let ktq = 8.617333e-5*tkel
+set ktq_s = "$&ktq"
+let vcm_v = v(vcm)
+let vhalf = v(VDDA)/2
+set vhalf_s = "$&vhalf"
+echo "vcm_v = $&vcm_v"
+dc Vd -1m 1m 0.1m
+let dd = v(xc.xr) - v(xc.xt)
+let gp = -999
+let gn = -999
+let g0 = -999
+meas dc gp find dd at=0.5m
+meas dc gn find dd at=-0.5m
+meas dc g0 find dd at=0
+if (gp eq -999) or (gn eq -999) or (g0 eq -999)
+  let nfail = nfail + 1
+end
+let gain = (gp - gn)/1m
+* systematic input offset of the preamp (top - vh at which its outputs balance)
+let os_pre_uv = -1e6*g0/gain
+echo "gain = $&gain"
+set gain_s = "$&gain"
+set ospre_s = "$&os_pre_uv"
+* tau from the differential -3 dB frequency
+ac dec 50 10k 1g
+let h = mag(v(xc.xr) - v(xc.xt))
+let h0 = -999
+let f3 = -999
+meas ac h0 find h at=10k
+let h3 = h0/sqrt(2)
+meas ac f3 when h=h3
+if (h0 eq -999) or (f3 eq -999)
+  let nfail = nfail + 1
+end
+let tau_ns = 1e9/(2*3.14159265*f3)
+echo "tau_ns = $&tau_ns"
+* Vds margins at +25 and -25 mV: strict = (|Vds| - |Vdsat|)/(kT/q) (Vdsat from PSP), and
+* plain |Vds|/(kT/q) (the weak-inversion saturation reading), smallest of all preamp devices
+set ms_s = 1e3
+set mp_s = 1e3
+foreach vv 25m -25m
+  alter Vd dc = $vv
+  op
+  let ktq = $ktq_s
+  let vds = abs(@n.xc.xpt.nsg13_lv_pmos[vds])
+  let vdss = abs(@n.xc.xpt.nsg13_lv_pmos[vdss])
+  let ms = (vds - vdss)/ktq
+  let mstrict = $ms_s
+  if ms lt mstrict
+    set ms_s = "$&ms"
+  end
+  let mp = vds/ktq
+  let mplain = $mp_s
+  if mp lt mplain
+    set mp_s = "$&mp"
+  end
+  let vds = abs(@n.xc.xp1.nsg13_lv_pmos[vds])
+  let vdss = abs(@n.xc.xp1.nsg13_lv_pmos[vdss])
+  let ms = (vds - vdss)/ktq
+  let mstrict = $ms_s
+  if ms lt mstrict
+    set ms_s = "$&ms"
+  end
+  let mp = vds/ktq
+  let mplain = $mp_s
+  if mp lt mplain
+    set mp_s = "$&mp"
+  end
+  let vds = abs(@n.xc.xp2.nsg13_lv_pmos[vds])
+  let vdss = abs(@n.xc.xp2.nsg13_lv_pmos[vdss])
+  let ms = (vds - vdss)/ktq
+  let mstrict = $ms_s
+  if ms lt mstrict
+    set ms_s = "$&ms"
+  end
+  let mp = vds/ktq
+  let mplain = $mp_s
+  if mp lt mplain
+    set mp_s = "$&mp"
+  end
+  let vds = abs(@n.xc.xn1.nsg13_lv_nmos[vds])
+  let vdss = abs(@n.xc.xn1.nsg13_lv_nmos[vdss])
+  let ms = (vds - vdss)/ktq
+  let mstrict = $ms_s
+  if ms lt mstrict
+    set ms_s = "$&ms"
+  end
+  let mp = vds/ktq
+  let mplain = $mp_s
+  if mp lt mplain
+    set mp_s = "$&mp"
+  end
+  let vds = abs(@n.xc.xn2.nsg13_lv_nmos[vds])
+  let vdss = abs(@n.xc.xn2.nsg13_lv_nmos[vdss])
+  let ms = (vds - vdss)/ktq
+  let mstrict = $ms_s
+  if ms lt mstrict
+    set ms_s = "$&ms"
+  end
+  let mp = vds/ktq
+  let mplain = $mp_s
+  if mp lt mplain
+    set mp_s = "$&mp"
+  end
+* series pair of half-unit sinks: as one device of twice the length
+  let vds = abs(@n.xc.xn1a.nsg13_lv_nmos[vds]) + abs(@n.xc.xn1b.nsg13_lv_nmos[vds])
+  let vdss = abs(@n.xc.xn1a.nsg13_lv_nmos[vdss])
+  let ms = (vds - vdss)/ktq
+  let mstrict = $ms_s
+  if ms lt mstrict
+    set ms_s = "$&ms"
+  end
+  let vds = abs(@n.xc.xn2a.nsg13_lv_nmos[vds]) + abs(@n.xc.xn2b.nsg13_lv_nmos[vds])
+  let vdss = abs(@n.xc.xn2a.nsg13_lv_nmos[vdss])
+  let ms = (vds - vdss)/ktq
+  let mstrict = $ms_s
+  if ms lt mstrict
+    set ms_s = "$&ms"
+  end
+end
+alter Vd dc = 0
+let vds_margin_kt = $ms_s
+let vds_min_kt = $mp_s
+echo "vds_margin_kt = $&vds_margin_kt"
+echo "vds_min_kt = $&vds_min_kt"
+
+* ================= transient, pass 1: hold pedestal, coupling ratio, vcm drift =================
+* vcm_drift_uv: vcm's change over the last 0.5 us of TRACK (R2: settled when top and hold open)
+alter Venx dc = 0
+alter Vsmx dc = 0
+alter Vactx dc = 0
+alter @Vstp[pwl] = [ 0 0 8.1u 0 8.1002u 10m ]
+tran 1n 8.2u
+let pd1 = -999
+let pd2 = -999
+let tp1 = -999
+let tp2 = -999
+let vtrk = -999
+let vtrk5 = -999
+meas tran pd1 find v(xc.vh) at=8.09u
+meas tran tp1 find v(top) at=8.09u
+meas tran tp2 find v(top) at=8.19u
+meas tran ipdv avg i(Vdv) from=0.2u to=0.95u
+meas tran ipdc avg i(Vdc) from=0.2u to=0.95u
+meas tran vtrk find v(vcm) at=7.99u
+meas tran vtrk5 find v(vcm) at=7.49u
+let vcm_drift_uv = 1e6*(vtrk - vtrk5)
+echo "vcm_drift_uv = $&vcm_drift_uv"
+if (pd1 eq -999) or (tp1 eq -999) or (tp2 eq -999) or (vtrk eq -999) or (vtrk5 eq -999)
+  let nfail = nfail + 1
+end
+let i_pd_vcm_na = 1e9*ipdv
+let i_pd_comp_na = 1e9*ipdc
+echo "i_pd_vcm_na = $&i_pd_vcm_na"
+echo "i_pd_comp_na = $&i_pd_comp_na"
+let ped = tp1 - pd1
+let hold_ped_uv = -1e6*ped
+let ratio = (tp2 - tp1)/10m
+echo "hold_ped_uv = $&hold_ped_uv"
+let offset_uv = $ospre_s + hold_ped_uv
+echo "offset_uv = $&offset_uv"
+
+* ================= transient, pass 2: bits =================
+* wanted top - vh: bit1 -50 mV, bit2 +60 uV, bit3 +50 mV, bit4 -60 uV, bit5 0, bit6 0
+let s1 = (-50m - ped)/ratio
+let s2 = (60u - ped)/ratio
+let s3 = (50m - ped)/ratio
+let s4 = (-60u - ped)/ratio
+let s5 = (0 - ped)/ratio
+alter @Vstp[pwl] = [ 0 0 8.25u 0 8.2502u $&s1 9.25u $&s1 9.2502u $&s2 10.25u $&s2 10.2502u $&s3 11.25u $&s3 11.2502u $&s4 12.25u $&s4 12.2502u $&s5 ]
+tran 0.5n 14.5u
+let vin = v(top) - v(xc.vh)
+let dout = v(xc.xr) - v(xc.xt)
+* inputs just before each strobe
+foreach k 1 2 3 4 5 6
+  let tb = 8.25u + ($k - 1)*1u
+  let tin = tb + 0.74u
+  let tend = tb + 0.999u
+  let thold = tb + 1.2u
+  let in$k = -999
+  let dec$k = -999
+  let hld$k = -999
+  let do$k = -999
+  meas tran in$k find vin at=$&tin
+  meas tran do$k find dout at=$&tin
+  meas tran dec$k find v(cmp) at=$&tend
+  meas tran hld$k find v(cmp) at=$&thold
+end
+meas tran vcm5 find v(vcm) at=13.2u
+meas tran vcm6 find v(vcm) at=13.95u
+let vhalf = $vhalf_s
+let vin_pos_uv = 1e6*in2
+let vin_neg_uv = 1e6*in4
+let dec_pos = dec2 gt vhalf
+let dec_neg = dec4 gt vhalf
+let dpok = dec_pos eq (in2 gt 0)
+let dnok = dec_neg eq (in4 gt 0)
+let hok = ((hld2 gt vhalf) eq dec_pos) and ((hld4 gt vhalf) eq dec_neg)
+let big_ok = (dec1 lt vhalf) and (dec3 gt vhalf)
+let dec_ok = dpok and dnok and hok and big_ok
+echo "vin_pos_uv = $&vin_pos_uv"
+echo "vin_neg_uv = $&vin_neg_uv"
+echo "dec_pos = $&dec_pos"
+echo "dec_neg = $&dec_neg"
+echo "dec_ok = $&dec_ok"
+* cmp delay after strb rises: bit 2 (cmp 0 -> 1) and bit 4 (1 -> 0)
+let tr2 = -999
+let tf4 = -999
+meas tran tr2 trig v(strb) val=$vhalf_s rise=2 targ v(cmp) val=$vhalf_s rise=1
+meas tran tf4 trig v(strb) val=$vhalf_s rise=4 targ v(cmp) val=$vhalf_s fall=1
+if (tr2 eq -999) or (tf4 eq -999)
+  let nfail = nfail + 1
+end
+let t_cmp_ns = 1e9*tr2
+if tf4 gt tr2
+  let t_cmp_ns = 1e9*tf4
+end
+echo "t_cmp_ns = $&t_cmp_ns"
+* supply current over one whole bit (prst, settle, strobe; not tracking)
+meas tran iv avg i(Vdv) from=9.25u to=10.25u
+meas tran ic avg i(Vdc) from=9.25u to=10.25u
+let i_vcm_ua = 1e6*iv
+let i_comp_ua = 1e6*ic
+echo "i_vcm_ua = $&i_vcm_ua"
+echo "i_comp_ua = $&i_comp_ua"
+* threshold shift for the -10 mV VDDA step (bit 6 vs bit 5, same input): the preamp output
+* referred to its input; a live vcm reference would have moved by vcm_step_uv instead
+let vref_step_uv = -1e6*(do6 - do5)/$gain_s
+let vcm_step_uv = 1e6*(vcm6 - vcm5)
+echo "vref_step_uv = $&vref_step_uv"
+echo "vcm_step_uv = $&vcm_step_uv"
+foreach k 1 2 3 4 5 6
+  if (in$k eq -999) or (dec$k eq -999) or (hld$k eq -999) or (do$k eq -999)
+    let nfail = nfail + 1
+  end
+end
+echo "meas_fail = $&nfail"
+.endc
+.end
