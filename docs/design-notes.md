@@ -14,3 +14,90 @@ Each entry: what failed, its cause, the fix, and the run that showed it. Runs na
   clock was the comparator output. Fix: the wrapper's vectors read in the order of the
   SPICE lists (rtl/cictherm_sar_cosim.v says so). Run: a behavioural d_cosim deck,
   `signoff sim` at tt (code 409 for mu = 0.4 afterwards).
+
+## Bias (cictherm_bias) and front end (cictherm_fe)
+
+Runs: `signoff sim ... fe|startup --corner tt|ss_cold|ff_hot`, and scratch decks.
+
+- **Bias current ran as T^1.3, which moved the front end's best alpha to 7.6.** Cause: the
+  delta-Vgs pair ran at the unit devices' own current density, out of weak inversion.
+  Fix: the core pair runs at an eighth of that density; PTAT within 1.5 % from -40 to
+  85 C, best alpha back to 7.8 to 7.9.
+- **Power-down leakage of tens of nA at ff_hot.** Cause: the long, wide core NMOS leaks
+  about 5 nA/um with vbp at VDDA. Fix: a short NMOS switch in its drain; every path
+  from VDDA to VSS now holds an off PMOS or an off short NMOS (bias 10 nA, front end
+  1.7 nA at ff_hot).
+- **Start-up took 3 us.** Cause: the injector was killed from ng at about 0.3 uA. Fix:
+  the kill comes from vbn and the injection goes into ng (into VSS it overshot the front
+  end to five times its current).
+- **Bias current moved 30 %/V with VDDA, so bias_ok rose at 0.8 V on a ramp.** Cause: the
+  degenerated NMOS's Vds followed VDDA. Fix: it is cascoded (1.5 % from 1.0 to 1.26 V).
+- **Mirrors off by 4 to 17 % between corners.** Cause: narrow devices (1 to 2 um) carry
+  more current per um. Fix: mirror devices keep the unit's width and change length only.
+- **bias_ok about 2 us late.** Cause: the threshold NMOS fell into triode and its large
+  gate had to recharge. Fix: a clamp keeps it saturated; hysteresis added.
+- **bias_ok stuck low in 4 of 16 mismatch samples.** Cause: the kit gives each npn13G2
+  instance about 10 % of Is mismatch whatever its size, so a bare npn mirror in the
+  replica was 14 % off (1 sigma). Fix: emitter resistors (about 2 % left), larger PMOS
+  mirrors, and the threshold at 85 to 90 % of the settled current (margin 7 to 10 %,
+  sigma 1.8 % over 20 samples).
+- **Operating point stalled at VDDA = 0 V** in the replica npn's self-heating network (one
+  ff_hot mismatch sample). Fix: the startup bench starts from an all-zero state (uic).
+
+## Capacitor DAC (cictherm_cdac)
+
+Runs: `signoff sim ... cdac --corner tt|ss_cold|ff_hot`.
+
+- **Charge lost on the floating top plate in ngspice (-0.3 LSB/us, its sign following the
+  time step).** Cause: 2048 units meeting one node, each through the kit's internal
+  55 mohm, is ill-conditioned for the simulator (shown with bare capacitors too). Fix:
+  the units sit in 64 rows of 32, each row joined to the top plate through 2 ohm that
+  stands for the row's metal (an estimate until layout); the error fell to 0.09 LSB at
+  most and no longer follows the step.
+- **Top switch injected -1.4 LSB when it opened.** Fix: a half-width dummy driven by the
+  inverse gate; -0.02 to -0.24 LSB over corners.
+- **Thin-oxide logic would spend the 60 nA leakage budget at ff_hot alone.** Fix: the
+  drivers, their logic and the power-down-only switches are thick-oxide devices (7 to
+  21 pA each); the signal switches stay thin-oxide.
+- **A thin-oxide top-to-VSS switch leaked 340 pA at ff_hot (1.4 LSB of droop over
+  10 us).** Fix: thick-oxide NMOS.
+
+## Comparator (cictherm_comp) and vcm buffer (cictherm_vcm)
+
+Runs: `signoff sim ... comp|noise --corner tt|ss_cold|ff_hot` with a stand-in bias, and
+scratch decks.
+
+- **The plan's vcm = VDDA - Vsg - 0.15 V left the preamp's 20 uA tail in triode.** Cause:
+  the tail unit's Vdsat is 0.21 V at tt and 0.25 V at ff_hot. Fix: vcm = VDDA - I_u R1 -
+  Vsg with I_u R1 = 0.34 V (PTAT, a resistor ratio against the core); vcm is 0.46 to
+  0.59 V over corners, above the plan's 0.55 V at ff_hot.
+- **Replica and pair disagreed by 0.1 V.** Cause: one 30 um finger has 0.1 V more Vsg than
+  five 6 um fingers at the same density. Fix: replica and pair share a 6u/1u finger.
+- **Preamp noise about 32 uV.** Cause: the input pair (30u/1u) in moderate inversion gave
+  half the planned gm. Fix: 204u/1u in 34 fingers, weak inversion.
+- **vcm settled with a 1.4 us time constant.** Fix: equal fingers, cross-coupled diode
+  loads (3/4) and a translinear boost of the output devices.
+- **StrongARM offset of about 1 mV, depending on the last decision.** Cause: unequal loads
+  on its outputs (NOR latch on one side). Fix: identical inverters on both, then a NAND
+  SR latch.
+- **Latch noise about 0.7 mV.** Fix: 0.25 pF on its internal nodes and a weaker tail.
+- **The held reference drooped 24 uV/us at ff_hot.** Cause: its power-down pull-down
+  leaked 0.5 nA. Fix: the hold switch closes on (smpt or not en), so the hold follows vcm
+  down in power-down and needs no pull-down.
+- **Power-down 32 and 25 nA at ff_hot.** Cause: nodes held at VDDA across off NMOS, and a
+  0.5 um NMOS leaks about nine times a 0.13 um one in this kit. Fix: header and foot
+  switches, minimum-length gates: 6.8 and 16.8 nA.
+- **Simulator traps met:** ngspice `sw` switches are wrong in `.ac` (replaced by B-source
+  conductances in the noise deck); the OSDI per-device noise totals carry a blank in their
+  names and wrong values (the components are summed instead); the SR latch needs a
+  `.nodeset` at the operating point of the noise deck.
+
+## Whole circuit
+
+- **The first whole-circuit run stopped with 'timestep too small' at the start of TRACK**
+  (node of the DAC's power-down gate), with an early version of the DAC's
+  break-before-make logic; the DAC's final version converts (conv at tt: code 403 for
+  1024 mu = 403.3).
+- **The conversion bench's post script read no DAC units.** Cause: it looked for unit top
+  plates on the node 'top', but the DAC joins its rows through row nets. Fix: units are
+  told apart by their bottom nets (a0..a9, bb0..bb9).
