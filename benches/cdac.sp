@@ -5,7 +5,7 @@ cictherm_cdac block bench: ratio, settling, track, injection, break-before-make,
 *  - vbl: VBH(T) - (kT/q) ln 8 through 13 kohm (1/gm at 2 uA);
 *  - vcm: an ideal 0.5 V through 1 kohm;
 *  - fe = 0 turns all three off (front end and vcm in power-down: nodes at VSS).
-* Logic timing (COMMON.md, 2 MHz): act, smpt, smp rise at 0.5 us (TRACK, 8 cycles);
+* Logic timing (architecture plan, section Sequence; 2 MHz): act, smpt, smp rise at 0.5 us (TRACK, 8 cycles);
 * smpt falls at 4.25 us (falling clock edge of the last TRACK cycle); smp falls and the
 * first code is applied at 4.5 us; each code then lasts 1 us (one bit, CPB = 2):
 *   4.5 us D = 512 (MSB trial), 5.5 us D = 389 (near mu at tt), 6.5 us D = 513 (mid code,

@@ -2,24 +2,6 @@
 * +-25 mV, decisions at +-60 uV after a large opposite overdrive, cmp timing, offset estimate,
 * supply currents, power-down leakage, and the threshold shift for a -10 mV VDDA step in hold.
 
-* ---- STAND-IN for cictherm_bias (the real core is designed in parallel). Swap for:
-*   Xb VDDA 0 en vbp vbn bias_ok cictherm_bias
-* I_u = c*(kT/q)/R_rppd: 2 uA at tt, 27 C, PTAT and inversely proportional to the kit's
-* rppd like the real core, fed to a diode-connected PMOS unit and NMOS unit. en low puts
-* vbp at VDDA and vbn at VSS.
-.subckt standin_bias VDDA VSS en vbp vbn bias_ok
-Bv vp VSS V='1.9716*8.617333e-5*(temper+273.15)'
-Vs vp vr 0
-XRr vr VSS VSS rppd w=0.5u l=50u b=0
-Bp vbp VSS I='i(Vs)*(v(en,VSS) > 0.6 ? 1 : 0)'
-Bn VDDA vbn I='i(Vs)*(v(en,VSS) > 0.6 ? 1 : 0)'
-XPd vbp vbp VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XNd vbn vbn VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Gpu VDDA vbp cur='v(VDDA,vbp)*(v(en,VSS) > 0.6 ? 1e-13 : 1e-3)'
-Gpd vbn VSS cur='v(vbn,VSS)*(v(en,VSS) > 0.6 ? 1e-13 : 1e-3)'
-Bok bias_ok VSS V='v(en,VSS)'
-.ends standin_bias
-
 * ---- supply (steps -10 mV at 13.30 us, during the hold, before bit 6) ----
 Vdd VDDA 0 PWL(0 {vdd} 13.3u {vdd} 13.3002u {vdd-0.01})
 * corner temperature as a node, for kT/q
@@ -37,7 +19,8 @@ Vpr prst 0 PULSE(0 {vdd} 8.25u 0.2n 0.2n 0.25u 1u 6)
 Vst strb 0 PULSE(0 {vdd} 9.0u 0.2n 0.2n 0.25u 1u 6)
 
 * ---- blocks; 0 V sources measure each block's supply current ----
-Xb VDDA 0 en vbp vbn bias_ok standin_bias
+* the real bias (en rises at 1 us; bias_ok is high well before TRACK at 4 us)
+Xb VDDA 0 en vbp vbn bias_ok cictherm_bias
 Vdv VDDA vddv 0
 Xv vddv 0 en vbp vbn vcm cictherm_vcm
 Vdc VDDA vddc 0

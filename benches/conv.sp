@@ -4,7 +4,10 @@ cictherm conv: one whole conversion, every analog block as transistors, logic in
 * transient and writes the waveforms that benches/conv_post.py reads; the post script
 * prints every figure, and t_valid_us and i_avg_ua only for a completed conversion whose
 * code lies within 4 LSB of mu from this run's own VBH and VBL at hold.
-* Supply settled from t = 0; en rises at 1 us; clock 2 MHz from the bench.
+* Supply at its value from t = 0, the circuit starting from the all-zero state (uic): a
+* defined start state. An operating point in power-down stalled in the kit's HBT
+* self-heating network at ss_cold -40 C and at tt 0 C (NaN in its temperature limiting).
+* The circuit settles into power-down long before en rises at 1 us; clock 2 MHz.
 * dvstep (V) steps VDDA 10 us after en, over 1 us (0 here; the step bench sets it).
 .param dvstep=0
 .include circuits/cictherm.spice
@@ -19,7 +22,7 @@ Xdut VDDA VDDD 0 en clk c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done cictherm
 set num_threads=1
 * the vectors that conv_post.py reads, in this order
 save v(en) v(done) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(Vdda) v(VDDA) v(xdut.smp) v(xdut.smpt) v(xdut.act) v(xdut.bias_ok) v(xdut.xana.top) v(xdut.xana.vcm) v(xdut.xana.vbh) v(xdut.xana.vbl) v(xdut.xana.xcmp.vh) @n.xdut.xana.xfe.xp1.nsg13_lv_pmos[ids]
-tran 2n 31.5u
+tran 2n 31.5u 0 2n uic
 wrdata conv_wave.txt v(en) v(done) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(Vdda) v(VDDA) v(xdut.smp) v(xdut.smpt) v(xdut.act) v(xdut.bias_ok) v(xdut.xana.top) v(xdut.xana.vcm) v(xdut.xana.vbh) v(xdut.xana.vbl) v(xdut.xana.xcmp.vh) @n.xdut.xana.xfe.xp1.nsg13_lv_pmos[ids]
 .endc
 .end

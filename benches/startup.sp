@@ -30,7 +30,7 @@ set num_threads=1
 save v(vdd_ref) v(vdda_a) v(ok_a) v(en_b) v(ok_b) v(vbp_a) v(vbp_b) v(vbh_a) v(vbh_b) i(vfa) i(vfb) i(vba) i(vbb)
 * uic: start from the all-zero state (a defined start state: case A's supply is 0 V,
 * case B settles into power-down before en rises at 2 us). An operating point at
-* VDDA = 0 V can stall in the kit's HBT self-heating network (signoff-notes.md): it did
+* VDDA = 0 V can stall in the kit's HBT self-heating network (sign-off and simulator notes, section ngspice): it did
 * for 1 of 10 mismatch samples at ff_hot.
 tran 5n 40u 0 20n uic
 

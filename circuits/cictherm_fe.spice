@@ -18,11 +18,13 @@
 * Power-down: vbp = VDDA turns all nine units off (1.7 nA of leakage at ff, 85 C);
 * vbh and vbl then sit where the units' leakage meets their own diodes (0.29 / 0.23 V at
 * ff_hot, 0.41 / 0.13 V at ss_cold). No enable here: the block is a pure load of vbp.
-* Self-heating (signoff-notes.md: it can stall at zero current or cold): with the model's
-* default selft=1, transients from the power-down operating point (en = 0 at t = 0) ran
-* at tt, ss_cold and ff_hot. An operating point with VDDA = 0 V stalled once (in the bias
-* replica's npn, one ff_hot mismatch sample), so the startup bench starts from uic
-* all-zero: the defined start state. Any stalling power-down bench: .ic v(vbh)=0 v(vbl)=0.
+* Self-heating (sign-off and simulator notes, section ngspice: it can stall at zero
+* current or cold): with the model's default selft=1, block transients from the
+* power-down operating point (en = 0 at t = 0) ran at tt, ss_cold and ff_hot. An operating
+* point with VDDA = 0 V stalled once (in the bias replica's npn, one ff_hot mismatch
+* sample), and the whole circuit's power-down operating point stalled at ss_cold -40 C
+* and tt 0 C, so the start-up and conversion benches start from uic all-zero: the
+* defined start state. Any other stalling power-down bench: .ic v(vbh)=0 v(vbl)=0.
 * Matching: the kit gives every npn13G2 instance 10 % (1 sigma) of Is mismatch whatever
 * its Nx, i.e. sigma(dVbe) = (kT/q) x 0.14 = 3.7 mV at 27 C (7 % of dVbe): a PTAT gain
 * error that the two-point trim takes out, but one the model must carry.

@@ -3,7 +3,7 @@
 
 Two binary cap_cmim arrays share the top plate: A (Vbe) with 2^i units Cu per bit,
 B (dVbe) with 2^i units of alpha*Cu per bit, each with one dummy unit, N = 1024.
-Switching (architecture.md, "The ratio-forming DAC", plus act):
+Switching (architecture plan, section "The ratio-forming DAC", plus act):
 
     act smpt smp   top        A_i bottom           B_i bottom
      0   x    x    VSS        VSS                  VSS

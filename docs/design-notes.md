@@ -65,7 +65,9 @@ Runs: `signoff sim ... cdac --corner tt|ss_cold|ff_hot`.
 ## Comparator (cictherm_comp) and vcm buffer (cictherm_vcm)
 
 Runs: `signoff sim ... comp|noise --corner tt|ss_cold|ff_hot` with a stand-in bias, and
-scratch decks.
+scratch decks. Both benches have held the real cictherm_bias since the whole circuit was
+joined (comp at tt, ss_cold, ff_hot: gain 13.78, 13.84, 13.78; smallest |Vds| 8.4, 6.3,
+5.2 kT/q; threshold shift for the -10 mV step -0.84, -0.48, -0.57 uV).
 
 - **The plan's vcm = VDDA - Vsg - 0.15 V left the preamp's 20 uA tail in triode.** Cause:
   the tail unit's Vdsat is 0.21 V at tt and 0.25 V at ff_hot. Fix: vcm = VDDA - I_u R1 -
@@ -94,6 +96,16 @@ scratch decks.
 
 ## Whole circuit
 
+- **The first whole sign-off run lost every conversion at ss_cold -40 C and one at tt 0 C**
+  (`signoff run`, 2026-12-24: 'Transient op failed, timestep too small' in conv, slope,
+  step at ss_cold and trim at 0 C). Cause: the power-down operating point; the kit's HBT
+  self-heating network met a NaN in its temperature limiting (sign-off and simulator notes, section ngspice: it stalls at
+  zero current or cold), then gmin and source stepping failed. Fix: the conversion deck
+  starts from the all-zero state (uic) with the supply at its value, a defined state, as
+  the start-up bench already did; the circuit settles into power-down before en rises.
+  conv at ss_cold then gave codes 315, 402, 478 at -40, 27, 85 C (1024 mu 315.0, 402.8,
+  478.2), t_valid up to 19.25 us (`signoff sim ... conv --corner ss_cold`).
+
 - **The first whole-circuit run stopped with 'timestep too small' at the start of TRACK**
   (node of the DAC's power-down gate), with an early version of the DAC's
   break-before-make logic; the DAC's final version converts (conv at tt: code 403 for
@@ -101,3 +113,28 @@ scratch decks.
 - **The conversion bench's post script read no DAC units.** Cause: it looked for unit top
   plates on the node 'top', but the DAC joins its rows through row nets. Fix: units are
   told apart by their bottom nets (a0..a9, bb0..bb9).
+
+## Repeatability (noise bench)
+
+- **With the real blocks the noise estimate misses the 0.25 C limit: 0.31 to 0.35 C rms**
+  (`signoff sim ... noise` at tt, ss_cold, ff_hot: 0.319, 0.307, 0.352 C). The first noise
+  deck had a stand-in bias, no front end, and the plan's 120 uV LSB, 1.31 codes/C and
+  18 uV front-end line; it read 0.22 to 0.25 C. The deck now holds the real bias and
+  front end, takes C_top (20.7 pF, the comparator's input included), one LSB (115 uV)
+  and one degree (152 uV at tt) from its own run, and adds the front end's noise at the
+  decision from a second bias and front end with the loads of that phase. Cause, at
+  ff_hot: what the hold freezes is 42 uV (top switch 22.5 uV against the plan's 15,
+  the 20 pF hold capacitor 18 uV, VBH's own kT/C-like noise reaching the top through C_B
+  and vcm's output 31 uV together), the preamp 23 uV (plan 14), the front end at the
+  decision 22 uV (the bias core's noise on vbp moving both currents). Two traps found on
+  the way: the quasi-static induced gate noise of the 204 um input pair grows as f^2
+  without bound, so the frozen band now ends at 3 ft of the pair (57 MHz at tt); and
+  ngspice vectors do not cross plots, so values are carried as strings.
+  Not fixed in this first cut; the row is on the pending list with these figures.
+  Candidate fixes measured in the noise deck at ff_hot with added capacitors (not yet
+  in the circuits, not yet run in a conversion): 30 pF from VBH to VSS (the frozen term
+  falls to 27 uV), 20 pF more on the hold capacitor, the preamp's band-limit capacitor
+  doubled (tau about 270 ns: 23 to 17 uV), 20 pF on VBL: 0.231 C; with 10 pF from vbp to
+  VDDA as well, 0.221 C, but that cap would slow the bias start-up by microseconds.
+  Each costs area and start-up charge; the next issue (corners and mismatch) takes them
+  through the conversion benches.
