@@ -1,7 +1,8 @@
 * cictherm repeatability estimate (R8), at the corner's temperature and supply.
-* The real bias, front end, vcm buffer and comparator; a stand-in top plate (the DAC
-* generator's C_A and C_B, its top switch as a 2 kohm resistor, whose thermal noise gives
-* kT/C of the top plate whatever its value). Sources, each printed:
+* The real bias, front end, vcm buffer and comparator; a stand-in top plate: the DAC
+* generator's C_A and C_B, and its top switch (the same NMOS, w=4u, gate on): its channel
+* noise gives kT/C of the top plate, and its R*C against the hold switch's sets how much
+* of vcm's noise the two held nodes do not share. Sources, each printed:
 *   1 preamp: .noise of v(xr,xt) with its real load (StrongARM inputs, band-limit caps),
 *     1 kHz .. 1 GHz (below: offset drift, in the trim and offset budget), input-referred;
 *   2 frozen at the hold: .noise of v(top) - v(vh) while tracking, 1 Hz .. 3 ft of the
@@ -29,8 +30,8 @@ Xb VDDA 0 en vbp vbn bias_ok cictherm_bias
 Xfe VDDA 0 vbp vbh vbl cictherm_fe
 Xv VDDA 0 en vbp vbn vcm cictherm_vcm
 Xc VDDA 0 en vbp vbn smpt top vcm prst strb cmp cictherm_comp
-* stand-in top plate: C_A to VSS, C_B to VBH (tracking); Vd is the input of every .noise
-Rtop vcm topi 2k
+* stand-in top plate: the top switch, C_A to VSS, C_B to VBH (tracking); Vd is the input of every .noise
+XTs topi VDDA vcm 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Vd top topi DC 0 AC 1
 Cta top 0 2.183p
 Ctb top vbh 17.474p
@@ -188,7 +189,10 @@ foreach d xsh xsd
     let hold2 = hold2 + onoise_total_n.xc.{$d}.nsg13_lv_nmos_{$s}^2
   end
 end
-let tops2 = onoise_total_rtop^2
+let tops2 = 0
+foreach s flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+  let tops2 = tops2 + onoise_total_n.xts.nsg13_lv_nmos_{$s}^2
+end
 let rest2 = tot2 - hold2 - tops2
 let frozen_uv = 1e6*sqrt(tot2)
 let hold_ktc_uv = 1e6*sqrt(hold2)
@@ -213,8 +217,9 @@ set fe_s = "$&fe_dec_uv"
 * ---- StrongARM estimate (not a .noise: it is a time-varying circuit). Each input device's
 * white current noise 4kT*gamma*gm integrates on C_p for T_int = C_p*Vtn/I until the NMOS
 * pair takes over: sigma^2 = 4kT*gamma/(gm*T_int) + 2kT*C_p/(gm*T_int)^2 (the second term:
-* kT/C of the reset p nodes). gamma = 1, C_p = 249 fF MIM + 16 fF devices (estimate).
-let cp = 265f
+* kT/C of the reset p nodes). gamma = 1, C_p = 489 fF MIM (18 um square) + 16 fF devices
+* (estimate).
+let cp = 505f
 let ktv = $kt_s
 let tint = cp*$vtn_s/$il_s
 let gmt = $gml_s*tint

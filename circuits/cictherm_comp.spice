@@ -2,8 +2,9 @@
 * gain-setting preamp (gain = gm*RL, a resistor ratio against the bias core's rppd),
 * PMOS-input StrongARM, NAND SR latch, output buffer. cmp = 1 when top > held vcm.
 * Timing (per bit, 1 us): prst = 1 for the first 250 ns shorts the preamp outputs; the
-* preamp then settles for 500 ns (tau 116..157 ns); strb = 1 in the last 250 ns evaluates the
-* StrongARM (reset while strb = 0); the SR latch holds the decision until the next one.
+* preamp then builds up for 500 ns (tau 303..426 ns: noise before speed, as the decision
+* needs only the sign); strb = 1 in the last 250 ns evaluates the StrongARM (reset while
+* strb = 0); the SR latch holds the decision until the next one.
 * en low: sources off (vbp = VDDA, vbn = VSS), every internal node at a rail, cmp = 0.
 .subckt cictherm_comp VDDA VSS en vbp vbn smpt top vcm prst strb cmp
 
@@ -20,10 +21,11 @@ XIBn strbb strb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=
 * top switch opens (same smpt edge), so the follower's noise and any vcm drift then are
 * common to top and vh. C_H = 20 pF: sqrt(kT/C_H) = 15.7 uV rms at 85 C (14.4 uV at 27 C),
 * the "vcm" line of the noise budget. 10 separate 2.0 pF cap_cmim units, bottom plate on VSS.
-* NMOS switch w=2u: settles vh from VSS well inside the 4 us TRACK; a half-size dummy on the
-* complement takes back most of its channel charge (pedestal < 1 uV in the bench). For the
-* least unshared vcm noise, the DAC's top switch should give the same R*C (same device
-* type, W scaled by C_T/C_H).
+* (40 pF would take 5 uV off, but vcm could not charge it from VSS within TRACK at ss_cold.)
+* NMOS switch w=4u, the DAC's top switch (w=4u on C_top = 20.7 pF) scaled by C_H/C_top:
+* equal R*C, so vcm's and the bias's noise reach top and vh alike and cancel in the hold
+* (with w=2u they left 31 uV unshared at ff_hot in the noise bench; matched, 5 uV). A
+* half-size dummy on the complement takes back most of its channel charge.
 * hold switch gate hs = smpt OR (NOT en) = NAND(smptb, en): closed in power-down too, so
 * vh goes to VSS with vcm and needs no pull-down of its own (one leaked 0.5 nA off vh at
 * ff_hot: 24 uV/us of droop in the hold).
@@ -33,8 +35,8 @@ XHn1 hs smptb h1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 XHn2 h1 en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XHIp hsb hs VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XHIn hsb hs VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XSH vh hs vcm VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XSD vh hsb vh VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSH vh hs vcm VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSD vh hsb vh VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XCH0 vh VSS cap_cmim w=36.5u l=36.5u
 XCH1 vh VSS cap_cmim w=36.5u l=36.5u
 XCH2 vh VSS cap_cmim w=36.5u l=36.5u
@@ -72,11 +74,14 @@ XN2b n2m vbn VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4
 * ratio against the core's rppd; RL carries 7 uA)
 XRL1 xt VSS VSS rppd w=0.5u l=110u b=0
 XRL2 xr VSS VSS rppd w=0.5u l=110u b=0
-* differential band limit: tau = RL*(C_par + 2*C_D) = 116..157 ns over corners (noise band
-* 1/(4 tau)). Two 0.55 pF cap_cmim units in anti-parallel keep both outputs' plate
-* parasitics equal.
-XCD1 xt xr cap_cmim w=19u l=19u
-XCD2 xr xt cap_cmim w=19u l=19u
+* differential band limit: tau = RL*(C_par + 2*C_D), noise band 1/(4 tau). Two 1.6 pF
+* cap_cmim units in anti-parallel keep both outputs' plate parasitics equal; tau = 303 to
+* 426 ns over corners (comp bench). With 0.55 pF units (tau 116..157 ns) the preamp gave
+* 23 uV rms at ff_hot in the noise bench, a third of the estimate; now 14 uV. The output
+* still has 500 ns (end of the short to the strobe) to build up: decisions at about +-60 uV
+* after a large opposite overdrive hold at every corner (comp bench).
+XCD1 xt xr cap_cmim w=33u l=33u
+XCD2 xr xt cap_cmim w=33u l=33u
 * output short while prst = 1 (first 250 ns of a bit): each bit starts from zero
 XSP xt prst xr VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
@@ -84,13 +89,14 @@ XSP xt prst xr VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 * Evaluates while strb = 1 (tail on), resets p1 p2 o1 o2 to VSS while strb = 0.
 * xt low (top > vh) -> XL1 conducts more -> p1, o1 rise first -> cmp = 1.
 * Noise: input-referred sigma^2 ~ 4kT*gamma/(gm*T_int), T_int = C_p*Vtn/I: a weak tail
-* (1u/1u), 4u/0.5u inputs and 0.25 pF on p1/p2 give T_int = 10..17 ns, 90..155 uV rms at the
-* latch, 6..11 uV referred through the preamp gain; cmp follows strb by 17..32 ns.
+* (1u/1u), 4u/0.5u inputs and 0.49 pF on p1/p2 give T_int = 20..33 ns, about 65..110 uV
+* rms at the latch, 5..8 uV referred through the preamp gain (0.25 pF gave 6..11 uV, and
+* the repeatability estimate had no margin at ff_hot); cmp follows strb by 33..59 ns.
 XLT ts strbb VDDA VDDA sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XL1 p1 xt ts VDDA sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XL2 p2 xr ts VDDA sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XCP1 p1 VSS cap_cmim w=12.8u l=12.8u
-XCP2 p2 VSS cap_cmim w=12.8u l=12.8u
+XCP1 p1 VSS cap_cmim w=18u l=18u
+XCP2 p2 VSS cap_cmim w=18u l=18u
 XL3 o1 o2 p1 VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XL4 o2 o1 p2 VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XL5 o1 o2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

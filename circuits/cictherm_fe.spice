@@ -64,6 +64,30 @@ XD16 VDDA VDDA VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u 
 XQL vbl vbl VSS VSS npn13G2 Nx=10
 XQH vbh vbh VSS VSS npn13G2 Nx=10
 
+* ---- decoupling of VBH: VBH is sampled on C_B at the hold and read at each decision; its
+* own noise (about kT/2C of the node) reached the top plate through C_B, 23 uV rms at
+* ff_hot in the noise bench with C_B alone. 30 pF more (47 pF with C_B) takes it to about
+* 5 uV and holds VBH while bits switch. Cost: 23 pC more to charge after en, about 2 us
+* at 8I cold, inside the bias start and WAIT (conv at ss_cold -40 C: code 315 for
+* 1024 mu = 315.0). VBL gets none: 20 pF there took 3.5 uV off the decision noise but
+* needed about 10 us to charge at I cold, and the -40 C conversion at ss_cold failed.
+* 2.0 pF cap_cmim units, as the comparator's hold capacitor.
+XCH00 vbh VSS cap_cmim w=36.5u l=36.5u
+XCH01 vbh VSS cap_cmim w=36.5u l=36.5u
+XCH02 vbh VSS cap_cmim w=36.5u l=36.5u
+XCH03 vbh VSS cap_cmim w=36.5u l=36.5u
+XCH04 vbh VSS cap_cmim w=36.5u l=36.5u
+XCH05 vbh VSS cap_cmim w=36.5u l=36.5u
+XCH06 vbh VSS cap_cmim w=36.5u l=36.5u
+XCH07 vbh VSS cap_cmim w=36.5u l=36.5u
+XCH08 vbh VSS cap_cmim w=36.5u l=36.5u
+XCH09 vbh VSS cap_cmim w=36.5u l=36.5u
+XCH10 vbh VSS cap_cmim w=36.5u l=36.5u
+XCH11 vbh VSS cap_cmim w=36.5u l=36.5u
+XCH12 vbh VSS cap_cmim w=36.5u l=36.5u
+XCH13 vbh VSS cap_cmim w=36.5u l=36.5u
+XCH14 vbh VSS cap_cmim w=36.5u l=36.5u
+
 * ---- estimated wire loads (ESTIMATES until the layout is drawn and extracted)
 CWH vbh VSS 30f
 CWL vbl VSS 20f

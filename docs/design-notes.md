@@ -116,25 +116,36 @@ joined (comp at tt, ss_cold, ff_hot: gain 13.78, 13.84, 13.78; smallest |Vds| 8.
 
 ## Repeatability (noise bench)
 
-- **With the real blocks the noise estimate misses the 0.25 C limit: 0.31 to 0.35 C rms**
-  (`signoff sim ... noise` at tt, ss_cold, ff_hot: 0.319, 0.307, 0.352 C). The first noise
-  deck had a stand-in bias, no front end, and the plan's 120 uV LSB, 1.31 codes/C and
-  18 uV front-end line; it read 0.22 to 0.25 C. The deck now holds the real bias and
-  front end, takes C_top (20.7 pF, the comparator's input included), one LSB (115 uV)
-  and one degree (152 uV at tt) from its own run, and adds the front end's noise at the
-  decision from a second bias and front end with the loads of that phase. Cause, at
-  ff_hot: what the hold freezes is 42 uV (top switch 22.5 uV against the plan's 15,
-  the 20 pF hold capacitor 18 uV, VBH's own kT/C-like noise reaching the top through C_B
-  and vcm's output 31 uV together), the preamp 23 uV (plan 14), the front end at the
-  decision 22 uV (the bias core's noise on vbp moving both currents). Two traps found on
-  the way: the quasi-static induced gate noise of the 204 um input pair grows as f^2
-  without bound, so the frozen band now ends at 3 ft of the pair (57 MHz at tt); and
-  ngspice vectors do not cross plots, so values are carried as strings.
-  Not fixed in this first cut; the row is on the pending list with these figures.
-  Candidate fixes measured in the noise deck at ff_hot with added capacitors (not yet
-  in the circuits, not yet run in a conversion): 30 pF from VBH to VSS (the frozen term
-  falls to 27 uV), 20 pF more on the hold capacitor, the preamp's band-limit capacitor
-  doubled (tau about 270 ns: 23 to 17 uV), 20 pF on VBL: 0.231 C; with 10 pF from vbp to
-  VDDA as well, 0.221 C, but that cap would slow the bias start-up by microseconds.
-  Each costs area and start-up charge; the next issue (corners and mismatch) takes them
-  through the conversion benches.
+Runs: `signoff sim signoff/cictherm.toml noise|comp|conv|startup --corner tt|ss_cold|ff_hot`,
+2026-12-24, and copies of the noise deck with capacitors added at deck level.
+
+- **With the real blocks the noise estimate missed the 0.25 C limit: 0.319, 0.307 and
+  0.352 C rms at tt, ss_cold, ff_hot.** The first noise deck had a stand-in bias, no front
+  end, and the plan's 120 uV LSB, 1.31 codes/C and 18 uV front-end line; it read 0.22 to
+  0.25 C. The deck now holds the real bias and front end, takes C_top (20.7 pF, the
+  comparator's input included), one LSB (115 uV) and one degree (152 uV at tt) from its
+  own run, uses the DAC's own top switch (NMOS w=4u) in place of a 2 kohm resistor, and
+  adds the front end's noise at the decision from a second bias and front end with the
+  loads of that phase. Cause, at ff_hot: the hold froze 42 uV (top switch 22 uV, the
+  hold capacitor 18 uV, and 31 uV of vcm, bias and VBH noise that top and vh did not
+  share), the preamp 23 uV (plan 14), the front end at the decision 22 uV, the latch
+  11 uV.
+  Fix, in four parts, each measured: (1) the hold switch widened from 2u to 4u, so that
+  its R*C on the 20 pF hold capacitor equals the DAC top switch's on C_top: vcm's and the
+  bias's noise then reach both held nodes alike (31 uV unshared became 5 uV); (2) 30 pF
+  from VBH to VSS in the front end, so VBH's own noise no longer rides on C_B into the top
+  plate; (3) the preamp's band-limit capacitors tripled (tau 303 to 426 ns; 23 to 14 uV at
+  ff_hot); (4) the StrongARM's p-node capacitors doubled (11 to 8 uV). Result: 0.215,
+  0.190, 0.237 C rms at tt, ss_cold, ff_hot; comparator rows, conversions (codes within
+  0.23 LSB of 1024 mu by the fractional code) and start-up rows hold at all three corners.
+- **Three steps of that fix failed and were taken back.** A 40 pF hold capacitor: vh sits
+  at VSS until TRACK, and vcm could not charge 40 pF within TRACK at ss_cold (vcm moved
+  15.7 mV in the last 0.5 us of TRACK, comp bench). 20 pF from VBL to VSS: the 1x branch
+  (about 1.4 uA cold) needs about 10 us to charge it, and the -40 C conversion at ss_cold
+  came out at 512 with VBL 264 mV below VBH at the hold. 4 pF from vbp to VDDA: the bias
+  started 3 us later and bias_ok rose 20 ns before the front end reached 95 % of its
+  current at ss_cold (startup bench).
+- **Simulator traps met on the way:** the quasi-static induced gate noise of the 204 um
+  input pair grows as f^2 without bound, so the frozen band ends at 3 ft of the pair
+  (57 MHz at tt); ngspice vectors do not cross plots, so values are carried as strings;
+  a loop variable followed by a dot must be written {$d}.
