@@ -22,7 +22,9 @@ Xdut VDDA VDDD 0 en clk c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done cictherm
 set num_threads=1
 * the vectors that conv_post.py reads, in this order
 save v(en) v(done) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(Vdda) v(VDDA) v(xdut.smp) v(xdut.smpt) v(xdut.act) v(xdut.bias_ok) v(xdut.xana.top) v(xdut.xana.vcm) v(xdut.xana.vbh) v(xdut.xana.vbl) v(xdut.xana.xcmp.vh) @n.xdut.xana.xfe.xp1.nsg13_lv_pmos[ids]
-tran 2n 31.5u 0 2n uic
+* tmax 1 ns: with 2 ns the supply-step run at ff_hot stopped with 'timestep too small' at
+* a clock edge during the ramp (on a DAC driver node)
+tran 1n 31.5u 0 1n uic
 wrdata conv_wave.txt v(en) v(done) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(Vdda) v(VDDA) v(xdut.smp) v(xdut.smpt) v(xdut.act) v(xdut.bias_ok) v(xdut.xana.top) v(xdut.xana.vcm) v(xdut.xana.vbh) v(xdut.xana.vbl) v(xdut.xana.xcmp.vh) @n.xdut.xana.xfe.xp1.nsg13_lv_pmos[ids]
 .endc
 .end

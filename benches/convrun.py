@@ -46,7 +46,8 @@ def deck(temp, dvstep):
     body = (ROOT / "benches/conv.sp").read_text().split("\n", 1)[1]
     body = body.replace("$ROOT", str(ROOT))
     body = body.replace(".param dvstep=0", f".param dvstep={dvstep}")
-    head = [f"cictherm conversion at {temp} C (benches/convrun.py)",
+    where = "the corner's temperature" if temp is None else f"{temp} C"
+    head = [f"cictherm conversion at {where} (benches/convrun.py)",
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}"]
     if temp is not None:

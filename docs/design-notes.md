@@ -105,6 +105,12 @@ joined (comp at tt, ss_cold, ff_hot: gain 13.78, 13.84, 13.78; smallest |Vds| 8.
   the start-up bench already did; the circuit settles into power-down before en rises.
   conv at ss_cold then gave codes 315, 402, 478 at -40, 27, 85 C (1024 mu 315.0, 402.8,
   478.2), t_valid up to 19.25 us (`signoff sim ... conv --corner ss_cold`).
+- **The supply-step conversion at ff_hot stopped with 'timestep too small'** at 11.25 us,
+  a clock edge during the -10 mV ramp, on a DAC driver node (CI run of 2026-12-24 after
+  the repeatability fix). Cause: the integrator's step at the 2 ns maximum. Fix: 1 ns
+  maximum step in the conversion deck; the same run then completes (code 479 for
+  1024 mu = 479.4, fractional error 0.27 LSB). A lower gmin or a 10 Tohm shunt on every
+  node also let it through, but they change the circuit rather than the integration.
 
 - **The first whole-circuit run stopped with 'timestep too small' at the start of TRACK**
   (node of the DAC's power-down gate), with an early version of the DAC's
