@@ -44,7 +44,51 @@ in `signoff/pending`, which CI prints.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of commit 0cb6dc5 (`.ci/run` on a clean clone, 2026-12-25,
+`signoff run signoff/cictherm.toml`, verdict SIGNOFF OPEN), on the schematic with the front
+end's wire loads estimated. Corners: tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ff_hot
+(1.26 V, 85 C); conversion rows also at -40, 27 and 85 C at each corner. The worst value
+over the corners is shown.
+
+| row (specification) | limit | figure | where it stands |
+|---|---|---|---|
+| t_valid, enable to valid code | at most 30 us | 19.25 us (ss_cold, 85 C) | met |
+| no_early_sample, sampling after the front end is at 95 % | at least 0 us | 2.87 us (ff_hot, -40 C) | met |
+| i_conv, analog current from en to done | at most 60 uA at tt, 27 C | 50.1 uA | met |
+| i_pd, power-down current | at most 150 nA at ff_hot | 46.3 nA | met |
+| repeatability (estimate from .noise and kT/C) | at most 0.25 C rms | 0.237 C rms (ff_hot) | met; an estimate |
+| startup, en to bias | at most 30 us | 1.36 us (ss_cold) | met |
+| slope | at least 1.25 codes/C | 1.307 codes/C (ss_cold) | met |
+| trim_error_transistor, after the 27/85 C trim on fractional codes | at most 2.0 C at tt | 0.38 C (at -40 C) | met |
+| logic_bench | 0 failures | 0 of 220 cases | met |
+| reset_test | 0 unknown outputs | 0 | met |
+| monotonic, dnl, trim_error, model_match, model_match_temps | | | not built: the model (pending) |
+| flow_routing, flow_setup, flow_hold | | | not built: the stdcell flow (pending) |
+
+One conversion at tt, 27 C: code 403 for 1024 mu = 403.4 from the run's own VBH and VBL
+(fractional code 0.16 LSB from it), t_valid 17.75 us, 50.1 uA. Codes at -40 / 27 / 85 C:
+315 / 403 / 479 (tt), 315 / 402 / 478 (ss_cold), 314 / 403 / 479 (ff_hot).
+
+The project's own rows, which carry the design review's tests, from the same run:
+
+| row (project) | bound | figure | where it stands |
+|---|---|---|---|
+| conv_hold, top plate open before the bottom plates move | at least 200 ns | 250 ns | met |
+| supply_step, -10 mV of VDDA during CONVERT | at most 1 LSB | 0.27 LSB (ff_hot) | met |
+| supply_step_timing, the step fell inside CONVERT | 1 | 1 | met |
+| comp_gain | 12 to 15 | 13.78 to 13.84 | met |
+| comp_vds, smallest preamp Vds at +-25 mV | at least 4 kT/q | 5.23 kT/q (ff_hot) | met |
+| comp_decision, +-60 uV after a large opposite overdrive | 1 | 1 | met |
+| comp_ref_step, threshold shift for -10 mV of VDDA in the hold | within +-12 uV | -1.27 uV (tt) | met |
+| cdac_settle | at most 700 ns | 585 ns (ss_cold) | met |
+| cdac_break_before_make | at least 0 ns | 0.40 ns (ff_hot) | met |
+| fe_slope, from VBH and VBL for the DAC's alpha | at least 1.25 codes/C | 1.304 codes/C (ss_cold) | met |
+| fe_curvature, after a two-point trim | at most 0.5 C | 0.41 C (ss_cold) | met |
+| startup_bias_ok_after_bias_a / _b | at least 0 us | 0.79 / 0.96 us (ff_hot) | met |
+
+Planted faults: a power-down slip in the vcm buffer (caught by i_pd: 6244 nA) and tracking
+that does not wait for bias_ok (caught by logic_bench: 216 failures). Everything not yet
+met or built is in `signoff/pending`.
 
 ## The two commands
 
