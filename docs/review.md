@@ -2,7 +2,8 @@
 
 The design review of the plan found R1 to R8 (design review of the architecture plan);
 a second review by reading found three more cases (issue "Cases from a second review of
-the plan"). Each has a test or a run here. "Where it stands" names the run that showed
+the plan"), described in the project's design review (Design review: cases from the
+second review of the plan). Each has a test or a run here. "Where it stands" names the run that showed
 it; runs named `signoff sim ... --corner C` use the sign-off command's simulator and are
 not a sign-off. Figures are from the CI run of commit 0cb6dc5 (`.ci/run` on a clean clone, 2026-12-25) unless the row names another run.
 
