@@ -1,6 +1,6 @@
 * cictherm repeatability estimate (R8), at the corner's temperature and supply.
-* The real bias, front end, vcm buffer and comparator; a stand-in top plate: the DAC
-* generator's C_A and C_B, and its top switch (the same NMOS, w=4u, gate on): its channel
+* The real bias, front end, vcm buffer and comparator; a stand-in top plate: the DAC's two
+* arrays as kit cap_cmim with their dummies, and its top switch (the same NMOS, w=4u, gate on): its channel
 * noise gives kT/C of the top plate, and its R*C against the hold switch's sets how much
 * of vcm's noise the two held nodes do not share. Sources, each printed:
 *   1 preamp: .noise of v(xr,xt) with its real load (StrongARM inputs, band-limit caps),
@@ -15,7 +15,8 @@
 *   4 StrongARM: an estimate from its input pair (not a .noise: it is time-varying).
 * One LSB and one degree at the top plate come from this run: C_top from the AC current
 * into the top plate, VBH and VBL from the operating point, the slope from a second
-* operating point 1 K warmer; alpha is the DAC generator's (tt value).
+* operating point 1 K warmer; Cu and alpha from single kit units in this run (the DAC
+* generator's unit sides), so that one LSB and the top plate's kT/C follow the cap corner.
 * Conditions: en = 1, smpt = 1 (hold switch closed: tracking), prst = strb = 0 (preamp
 * running, latch in reset: its input pair is the preamp's load).
 .options sparse
@@ -33,8 +34,17 @@ Xc VDDA 0 en vbp vbn smpt top vcm prst strb cmp cictherm_comp
 * stand-in top plate: the top switch, C_A to VSS, C_B to VBH (tracking); Vd is the input of every .noise
 XTs topi VDDA vcm 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Vd top topi DC 0 AC 1
-Cta top 0 2.183p
-Ctb top vbh 17.474p
+* the DAC's arrays while tracking: 1024 A units and the A dummy on VSS, 1024 B units and the
+* B dummy on VBH, as kit cap_cmim (m = 1025: one instance of each side, no mismatch here)
+XCta top 0 cap_cmim w=1.14u l=1.14u m=1025
+XCtb top vbh cap_cmim w=3.32u l=3.32u m=1025
+* single units for this run's Cu, alpha = C_B unit / Cu and the StrongARM's p-node MIM
+Vcu cu 0 DC 0 AC 1
+XCu cu 0 cap_cmim w=1.14u l=1.14u
+Vcb cb 0 DC 0 AC 1
+XCb cb 0 cap_cmim w=3.32u l=3.32u
+Vcp cpn 0 DC 0 AC 1
+XCpm cpn 0 cap_cmim w=18u l=18u
 * A second bias and front end for source 3, the nodes at the decision, alone with their
 * loads there: VBH drives the set units, mu C_T = 8 pF, VBL the cleared B units,
 * (1 - mu) C_B = 10.5 pF (mu = 0.4). What reaches the top plate is
@@ -55,23 +65,30 @@ Vlp lp 0 0.2
 .control
 set num_threads=1
 * ---- one LSB and one degree at the top plate ----
-* alpha = C_B unit / Cu and Cu from circuits/cictherm_cdac.spice (generator, tt)
-let alpha = 8.00488
-let cu = 2.1318f
+* Cu and alpha = C_B unit / Cu from the single units (the generator's sides: A 1.14 um,
+* B 3.32 um square; 2.1318 fF and 8.00488 at the typical cap corner)
+ac lin 1 10k 10k
+let cu = mag(i(Vcu))/(2*pi*10k)
+let alpha = mag(i(Vcb))/mag(i(Vcu))
+let cpm = mag(i(Vcp))/(2*pi*10k)
+let cu_ff = 1e15*cu
+set cpm_s = "$&cpm"
+echo "cu_ff = $&cu_ff"
+echo "alpha = $&alpha"
+set alpha_s = "$&alpha"
+set cu_s = "$&cu"
 * each analysis makes a new plot: values carried across plots as strings
 op
 let tc0 = v(tk) - 273.15
 let tc1 = tc0 + 1
 let dvbe0 = v(vbh) - v(vbl)
 let vbh0 = v(vbh)
-let mu0 = alpha*dvbe0/(vbh0 + alpha*dvbe0)
+let mu0 = $alpha_s*dvbe0/(vbh0 + $alpha_s*dvbe0)
 set tc0_s = "$&tc0"
 set tc1_s = "$&tc1"
 set dvbe0_s = "$&dvbe0"
 set vbh0_s = "$&vbh0"
 set mu0_s = "$&mu0"
-set alpha_s = "$&alpha"
-set cu_s = "$&cu"
 option temp = $tc1_s
 op
 let dvbe1 = v(vbh) - v(vbl)
@@ -217,9 +234,11 @@ set fe_s = "$&fe_dec_uv"
 * ---- StrongARM estimate (not a .noise: it is a time-varying circuit). Each input device's
 * white current noise 4kT*gamma*gm integrates on C_p for T_int = C_p*Vtn/I until the NMOS
 * pair takes over: sigma^2 = 4kT*gamma/(gm*T_int) + 2kT*C_p/(gm*T_int)^2 (the second term:
-* kT/C of the reset p nodes). gamma = 1, C_p = 489 fF MIM (18 um square) + 16 fF devices
-* (estimate).
-let cp = 505f
+* kT/C of the reset p nodes). gamma = 1, C_p = the 18 um square MIM from its unit in this
+* run (489 fF at the typical cap corner) + 16 fF of devices (estimate).
+let cp = $cpm_s + 16f
+let cp_ff = 1e15*cp
+echo "cp_ff = $&cp_ff"
 let ktv = $kt_s
 let tint = cp*$vtn_s/$il_s
 let gmt = $gml_s*tint

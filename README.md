@@ -115,4 +115,5 @@ what they need from source (the d_cosim library of the logic through ngspice's
 `benches/` ngspice decks and command benches · `meas/` measurement code ·
 `signoff/` the sign-off configuration, the locked limits' copy and `pending` ·
 `tests/` pytest, `cases/` (inputs the project writes), `faults/` (planted bugs) ·
-`docs/` review table, design notes.
+`docs/` review table, design notes · `doc/` the design review of the second review's
+cases.

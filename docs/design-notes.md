@@ -66,8 +66,10 @@ Runs: `signoff sim ... cdac --corner tt|ss_cold|ff_hot`.
 
 Runs: `signoff sim ... comp|noise --corner tt|ss_cold|ff_hot` with a stand-in bias, and
 scratch decks. Both benches have held the real cictherm_bias since the whole circuit was
-joined (comp at tt, ss_cold, ff_hot: gain 13.78, 13.84, 13.78; smallest |Vds| 8.4, 6.3,
-5.2 kT/q; threshold shift for the -10 mV step -0.84, -0.48, -0.57 uV).
+joined. In the CI run of commit 0cb6dc5 (2026-12-25), comp at tt, ss_cold, ff_hot: gain
+13.78, 13.84, 13.78; smallest |Vds| 8.4, 6.3, 5.2 kT/q; threshold shift for the -10 mV
+step -1.27, -0.86, -1.07 uV (before the repeatability fix widened the hold switch it was
+-0.84, -0.48, -0.57 uV, in `signoff sim ... comp` runs of 2026-12-24).
 
 - **The plan's vcm = VDDA - Vsg - 0.15 V left the preamp's 20 uA tail in triode.** Cause:
   the tail unit's Vdsat is 0.21 V at tt and 0.25 V at ff_hot. Fix: vcm = VDDA - I_u R1 -
@@ -151,6 +153,15 @@ Runs: `signoff sim signoff/cictherm.toml noise|comp|conv|startup --corner tt|ss_
   came out at 512 with VBL 264 mV below VBH at the hold. 4 pF from vbp to VDDA: the bias
   started 3 us later and bias_ok rose 20 ns before the front end reached 95 % of its
   current at ss_cold (startup bench).
+- **The estimate took the capacitors at their typical values at every corner** (found
+  when the change was read again on 2026-12-25). Cause: the noise deck's stand-in top
+  plate was two ideal capacitors of the generator's typical C_A and C_B, and one LSB used
+  the generator's typical Cu and alpha, so neither the top plate's kT/C nor the LSB
+  followed the cap corner (wcs at ss_cold, bcs at ff_hot). Fix: the arrays are kit
+  cap_cmim units (1025 of each side, with the dummies) and Cu, alpha and the StrongARM's
+  p-node capacitor come from single kit units in the same run. `signoff sim ... noise`,
+  2026-12-25: 0.215, 0.187, 0.240 C rms at tt, ss_cold, ff_hot (from 0.215, 0.190,
+  0.237); C_top 20.7, 22.5, 18.9 pF; alpha 8.005, 8.045, 7.957.
 - **Simulator traps met on the way:** the quasi-static induced gate noise of the 204 um
   input pair grows as f^2 without bound, so the frozen band ends at 3 ft of the pair
   (57 MHz at tt); ngspice vectors do not cross plots, so values are carried as strings;
