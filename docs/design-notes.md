@@ -166,3 +166,15 @@ Runs: `signoff sim signoff/cictherm.toml noise|comp|conv|startup --corner tt|ss_
   input pair grows as f^2 without bound, so the frozen band ends at 3 ft of the pair
   (57 MHz at tt); ngspice vectors do not cross plots, so values are carried as strings;
   a loop variable followed by a dot must be written {$d}.
+
+## Simulator messages left in the runs
+Not failures; written down because a reader of the run logs meets them (CI run of commit
+d2d38b2, 2026-12-25):
+- ngspice prints 'temperature limiting function received NaN' at the first operating
+  point of comp (every corner), fe (every corner), idle (ff_hot) and noise (every corner),
+  from the kit's HBT self-heating network; dynamic gmin stepping then converges and the
+  figures come from that operating point.
+- The cdac bench's operating point at ss_cold converges only through ngspice's transient
+  operating point, after gmin and source stepping failed; tt and ff_hot converge by gmin
+  stepping. The bench's figures at ss_cold are taken from that point (cdac_settle 585 ns,
+  break-before-make 0.575 ns).
