@@ -3,7 +3,8 @@
 #   make demo      one whole-circuit conversion at the typical corner
 #   make test      what CI runs: build, pytest, signoff on every configuration, the pending list
 #   make logic-run / reset-run   the logic benches alone (command benches of the sign-off)
-# Tools are taken from PATH: ngspice (with vlnggen), verilator, iverilog, python3, signoff.
+# Tools are taken from PATH: ngspice (with vlnggen), verilator, iverilog, python3, signoff;
+# the kit from $PDK_ROOT/ihp-sg13g2.
 
 PYTHON   ?= python3
 NGSPICE  ?= ngspice
@@ -32,6 +33,7 @@ tools:
 	@for t in $(NGSPICE) verilator iverilog vvp signoff; do \
 	  command -v $$t >/dev/null 2>&1 || { echo "missing tool: $$t (needed on PATH)"; exit 1; }; done
 	@test -f $(VLNGGEN) || { echo "missing ngspice's vlnggen script at $(VLNGGEN)"; exit 1; }
+	@test -d "$${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2" || { echo "missing the kit: no ihp-sg13g2 under PDK_ROOT=$$PDK_ROOT"; exit 1; }
 
 # ---- the logic inside ngspice: d_cosim library built by ngspice's vlnggen ----
 cosim: $(COSIM_SO)

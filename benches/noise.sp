@@ -45,15 +45,23 @@ Vcb cb 0 DC 0 AC 1
 XCb cb 0 cap_cmim w=3.32u l=3.32u
 Vcp cpn 0 DC 0 AC 1
 XCpm cpn 0 cap_cmim w=18u l=18u
+* one of the ten hold-capacitor units of the comparator, for the hold's kT/C reference
+Vch chu 0 DC 0 AC 1
+XChu chu 0 cap_cmim w=36.5u l=36.5u
 * A second bias and front end for source 3, the nodes at the decision, alone with their
-* loads there: VBH drives the set units, mu C_T = 8 pF, VBL the cleared B units,
-* (1 - mu) C_B = 10.5 pF (mu = 0.4). What reaches the top plate is
-* [mu (C_A + C_B) vbh + (1 - mu) C_B vbl] / C_top: weights 0.38 and 0.51 (C_top = 20.7 pF).
+* loads there, as kit units at mu = 0.4 (code 410): VBH drives the set units of both
+* arrays (410 A + 410 B, mu C_T, 8 pF at the typical cap corner), VBL the cleared B units
+* (614 B, (1 - mu) C_B, 10.5 pF). What reaches the top plate is
+* [410 Cu (1 + alpha) vbh + 614 Cu alpha vbl] / C_top; the two weights (0.38 and 0.51 at
+* the typical cap corner) are set below from this run's Cu, alpha and C_top.
 Xb2 VDDA 0 en vbp2 vbn2 ok2 cictherm_bias
 Xfe2 VDDA 0 vbp2 vbh2 vbl2 cictherm_fe
-Cbh2 vbh2 0 8p
-Cbl2 vbl2 0 10.5p
-Bdec dec 0 V='0.38*v(vbh2) + 0.51*v(vbl2)'
+XCbh2a vbh2 0 cap_cmim w=1.14u l=1.14u m=410
+XCbh2b vbh2 0 cap_cmim w=3.32u l=3.32u m=410
+XCbl2 vbl2 0 cap_cmim w=3.32u l=3.32u m=614
+* dec = wh v(vbh2) + wl v(vbl2); the gains are placeholders until the control sets them
+Edh dec decm vbh2 0 0
+Edl decm 0 vbl2 0 0
 * StrongARM input half, for its gm and current at the start of integration: the same tail and
 * input devices (tail on), gates at the preamp's output common mode, drains at 0.2 V.
 Exc xcm 0 xc.xt 0 1
@@ -71,6 +79,10 @@ ac lin 1 10k 10k
 let cu = mag(i(Vcu))/(2*pi*10k)
 let alpha = mag(i(Vcb))/mag(i(Vcu))
 let cpm = mag(i(Vcp))/(2*pi*10k)
+let chu = mag(i(Vch))/(2*pi*10k)
+let ch_pf = 10e12*chu
+set chu_s = "$&chu"
+echo "c_hold_pf = $&ch_pf"
 let cu_ff = 1e15*cu
 set cpm_s = "$&cpm"
 echo "cu_ff = $&cu_ff"
@@ -134,6 +146,15 @@ echo "gain = $&gain"
 echo "ctop_pf = $&ctop_pf"
 echo "v_lsb_uv = $&v_lsb_uv"
 echo "v_degc_uv = $&v_degc_uv"
+* weights of VBH and VBL at the top plate for source 3, from this run's units and C_top
+let w_vbh = 410*$cu_s*(1 + $alpha_s)/ctop
+let w_vbl = 614*$cu_s*$alpha_s/ctop
+set wh_s = "$&w_vbh"
+set wl_s = "$&w_vbl"
+echo "w_vbh = $&w_vbh"
+echo "w_vbl = $&w_vbl"
+alter Edh gain = $wh_s
+alter Edl gain = $wl_s
 
 * ---- 1: preamp output noise, input-referred through the DC gain ----
 noise v(xc.xr,xc.xt) Vd dec 20 1k 1g 1
@@ -213,7 +234,7 @@ end
 let rest2 = tot2 - hold2 - tops2
 let frozen_uv = 1e6*sqrt(tot2)
 let hold_ktc_uv = 1e6*sqrt(hold2)
-let hold_ktc_calc_uv = 1e6*sqrt($kt_s/20p)
+let hold_ktc_calc_uv = 1e6*sqrt($kt_s/(10*$chu_s))
 let top_ktc_uv = 1e6*sqrt(tops2)
 let top_ktc_calc_uv = 1e6*sqrt($kt_s/$ctop_s)
 let vcm_bias_fe_uv = 1e6*sqrt(rest2)

@@ -105,7 +105,9 @@ what they need from source (the d_cosim library of the logic through ngspice's
   is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
   that failed is on the pending list.
 - ngspice 45 with XSPICE d_cosim and its `vlnggen` script, Verilator, Icarus Verilog,
-  Python 3 with numpy, scipy and pytest, GNU make.
+  Python 3 with numpy, scipy and pytest, GNU make. `.ci/run` installs the Debian packages
+  of those that are missing from PATH (Debian 13 has ngspice 44.2, Verilator 5.032 and
+  Icarus 12; the figures above were made with ngspice 45, Verilator 5.046 and Icarus 13).
 - The IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
 
 ## Where things are

@@ -162,6 +162,16 @@ Runs: `signoff sim signoff/cictherm.toml noise|comp|conv|startup --corner tt|ss_
   p-node capacitor come from single kit units in the same run. `signoff sim ... noise`,
   2026-12-25: 0.215, 0.187, 0.240 C rms at tt, ss_cold, ff_hot (from 0.215, 0.190,
   0.237); C_top 20.7, 22.5, 18.9 pF; alpha 8.005, 8.045, 7.957.
+- **Source 3 and the hold's kT/C reference still used typical constants** (found when the
+  change was read again at the review of 2026-12-25): the front end's decision loads were
+  fixed 8 pF and 10.5 pF capacitors, the weights of VBH and VBL at the top plate fixed
+  0.38 and 0.51, and the printed hold kT/C reference took a nominal 20 pF. Fix: the loads
+  are kit units (410 A + 410 B on VBH, 614 B on VBL, mu = 0.4), the weights are computed
+  from this run's Cu, alpha and C_top and set on two VCVS by `alter`, and the hold
+  reference takes ten of the comparator's hold units measured in the run. `signoff sim
+  ... noise`, 2026-12-25: 0.2149, 0.1863, 0.2407 C rms at tt, ss_cold, ff_hot (from
+  0.2151, 0.1873, 0.2403); weights 0.380/0.506, 0.383/0.510, 0.377/0.502; hold
+  capacitor 20.0, 22.0, 18.0 pF.
 - **Simulator traps met on the way:** the quasi-static induced gate noise of the 204 um
   input pair grows as f^2 without bound, so the frozen band ends at 3 ft of the pair
   (57 MHz at tt); ngspice vectors do not cross plots, so values are carried as strings;
