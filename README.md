@@ -44,7 +44,7 @@ in `signoff/pending`, which CI prints.
 
 ## Results
 
-Figures from the CI run of commit 3ea4e7c (`.ci/run` on a clean clone, 2026-12-25,
+Figures from the CI run of commit 2c1c30c (`.ci/run` on a clean clone, 2026-12-25,
 `signoff run signoff/cictherm.toml`, verdict SIGNOFF OPEN), on the schematic with the front
 end's wire loads estimated. Corners: tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ff_hot
 (1.26 V, 85 C); conversion rows also at -40, 27 and 85 C at each corner. The worst value
@@ -56,7 +56,7 @@ over the corners is shown.
 | no_early_sample, sampling after the front end is at 95 % | at least 0 us | 2.87 us (ff_hot, -40 C) | met |
 | i_conv, analog current from en to done | at most 60 uA at tt, 27 C | 50.1 uA | met |
 | i_pd, power-down current | at most 150 nA at ff_hot | 46.3 nA | met |
-| repeatability (estimate from .noise and kT/C) | at most 0.25 C rms | 0.240 C rms (ff_hot) | met; an estimate, 4 % below the limit |
+| repeatability (estimate from .noise and kT/C) | at most 0.25 C rms | 0.241 C rms (ff_hot) | met; an estimate, 4 % below the limit |
 | startup, en to bias | at most 30 us | 1.36 us (ss_cold) | met |
 | slope | at least 1.25 codes/C | 1.307 codes/C (ss_cold) | met |
 | trim_error_transistor, after the 27/85 C trim on fractional codes | at most 2.0 C at tt | 0.38 C (at -40 C) | met |
