@@ -1,12 +1,7 @@
-# cictherm: build, benches and tests.
-#   make           build everything from source (d_cosim library, logic benches, the DAC netlist check)
-#   make demo      one whole-circuit conversion at the typical corner
-#   make test      what CI runs: build, pytest, signoff on every configuration, the pending list
-#   make logic-run / reset-run   the logic benches alone (command benches of the sign-off)
-# Tools are taken from PATH: ngspice (with vlnggen), verilator, iverilog, python3, signoff;
-# the kit from $PDK_ROOT/ihp-sg13g2.
+# cictherm: build, benches and tests (tools from PATH, the kit from $PDK_ROOT/ihp-sg13g2).
 
 PYTHON   ?= python3
+PYTHON_EXE ?= $(PYTHON)
 NGSPICE  ?= ngspice
 VLNGGEN  ?= $(shell dirname $$(readlink -f $$(command -v $(NGSPICE))))/../share/ngspice/scripts/vlnggen
 BUILD    := build
@@ -18,9 +13,17 @@ COSIM_SO := $(BUILD)/cosim/cictherm_sar_cosim.so
 LOGIC_TB := $(BUILD)/tb/logic/tb
 RESET_TB := $(BUILD)/tb/reset.vvp
 
-.PHONY: setup tools all cosim logic reset cdac-check logic-run reset-run pytest signoff pending test demo clean
+.PHONY: setup tools all cosim logic reset cdac-check logic-run reset-run pytest signoff pending test demo crossings ramp clean
 
-all: tools cosim logic reset cdac-check
+all: tools cosim logic reset cdac-check layout
+
+# ---- front-end layout: GDS (not committed) and its picture in doc/ ----
+.PHONY: layout
+layout:
+	mkdir -p $(BUILD)/layout doc
+	KLAYOUT_PATH=$${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.tech/klayout \
+	  $(PYTHON_EXE) layout/cictherm_fe.py \
+	  $(BUILD)/layout/cictherm_fe.gds doc/cictherm_fe_layout.png
 
 # ---- set-up: the Python packages that the project imports; the EDA tools must be on PATH ----
 setup: $(BUILD)/.setup
@@ -91,6 +94,19 @@ test: setup all pytest
 # ---- one conversion at typical: code, temperature estimate, t_valid, analog current ----
 demo: setup all
 	$(PYTHON) benches/demo.py
+
+# ---- outside CI: each block's shortest bench at the crossings (doc/crossings.md) ----
+XCONFIG  := signoff/crossings/cictherm_crossings.toml
+XCORNERS := ss_cold,ss_cold_hi,ff_hot,ff_hot_lo,sf_cold,sf_hot,fs_cold,fs_hot,ff_wcs,ss_bcs
+XBENCHES := startup fe cdac vcmstab comp
+crossings: all
+	signoff sim $(XCONFIG) $(XBENCHES) --corner $(XCORNERS) --out $(BUILD)/crossings \
+	  > $(BUILD)/crossings.log 2>&1; rc=$$?; grep -E '^row |^Not a sign-off' $(BUILD)/crossings.log; exit $$rc
+
+# ---- outside CI: one whole-circuit run with en high on a 200 us supply ramp (R18) ----
+ramp: all
+	signoff sim signoff/crossings/cictherm_crossings.toml ramp --corner tt \
+	  --out $(BUILD)/ramp > $(BUILD)/ramp.log 2>&1; rc=$$?; grep -E '^ramp |^row ' $(BUILD)/ramp.log; exit $$rc
 
 clean:
 	rm -rf $(BUILD)

@@ -1,33 +1,9 @@
-cictherm_cdac block bench: ratio, settling, track, injection, break-before-make, power-down
-* Ideal surroundings (stand-ins, not the real blocks):
-*  - vbh: the 8I diode as an ideal source VBH(T) = 0.70 V - 0.9 mV/K (T - 27 C) through
-*    1.6 kohm (1/gm at 16 uA; PTAT bias keeps kT/qI constant over temperature);
-*  - vbl: VBH(T) - (kT/q) ln 8 through 13 kohm (1/gm at 2 uA);
-*  - vcm: an ideal 0.5 V through 1 kohm;
-*  - fe = 0 turns all three off (front end and vcm in power-down: nodes at VSS).
-* Logic timing (architecture plan, section Sequence; 2 MHz): act, smpt, smp rise at 0.5 us (TRACK, 8 cycles);
-* smpt falls at 4.25 us (falling clock edge of the last TRACK cycle); smp falls and the
-* first code is applied at 4.5 us; each code then lasts 1 us (one bit, CPB = 2):
-*   4.5 us D = 512 (MSB trial), 5.5 us D = 389 (near mu at tt), 6.5 us D = 513 (mid code,
-*   applied at once), 7.5 us D = 511 (every bit moves), 8.5 us act falls (power-down).
-* Prints (LSB = Cu (VBH + alpha dVbe) / C_T at this corner):
-*   err_lsb_D   top-plate step from hold minus Cu (D VBH - alpha (1024-D) dVbe) / C_T
-*   settle_ns   worst time from a code edge to the last exit of a 1/4 LSB band (4 steps)
-*   track_err_uv  top minus vcm at the end of TRACK;  inj_lsb  hold minus track (opening)
-*   bbm_min_ns  smallest break-before-make gap (off partner past its threshold to the on
-*               switch reaching its own), over the bit and act edges probed below
-*   top_max_mv, top_min_mv  top-plate excursion at act rising and act falling
-*   i_pd_na     average I(VDDA) in power-down (act = 0, controls 0, fe off)
-*   i_act_na    average I(VDDA) while active (0.5 to 8.5 us: logic and switch drivers)
-*   meas_fail   number of measurements that failed (must be 0)
-* Also: alpha_arr and lsb_uv (C_T from this corner's cap_carea, switch junctions left out),
-* mu_code (fractional code D - (V_top - vcm)/LSB from the D = 389 residue, as R7 reads it)
-* against mu_formula = 1024 alpha dVbe / (VBH + alpha dVbe), settle_*_ns and bbm_*_ns per
-* step, vbh_dip_mv (VBH drawn down through its 1.6 kohm as TRACK charges the B array).
+cictherm cdac: the DAC alone, between ideal stand-ins for the front end and vcm
+* stand-ins: VBH(T) through 1/gm of the 8I diode, VBL through 1/gm at I, vcm 0.5 V
 
-* B unit of circuits/cictherm_cdac.spice (see its header): 3.32 x 3.32 um; Cu 1.14 x 1.14 um
+* units of circuits/cictherm_cdac.spice: B 3.275 x 3.28 um, Cu 1.14 um square
 .param cu_f = {cap_carea*1.14*1.14 + 40e-18*4*1.14}
-.param cb_f = {cap_carea*3.32*3.32 + 40e-18*4*3.32}
+.param cb_f = {cap_carea*3.275*3.28 + 40e-18*2*(3.275+3.28)}
 
 Vdda VDDA 0 {vdd}
 Vfe fe 0 1

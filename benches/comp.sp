@@ -1,9 +1,10 @@
-* cictherm comparator and vcm buffer bench (R4, R6, R2): preamp gain and tau, Vds margins at
-* +-25 mV, decisions at +-60 uV after a large opposite overdrive, cmp timing, offset estimate,
-* supply currents, power-down leakage, and the threshold shift for a -10 mV VDDA step in hold.
+* cictherm comparator bench: gain, margins, offset, decisions, timing, currents, supply step
 
 * ---- supply (steps -10 mV at 13.30 us, during the hold, before bit 6) ----
 Vdd VDDA 0 PWL(0 {vdd} 13.3u {vdd} 13.3002u {vdd-0.01})
+* tighter abstol and chgtol: the bias's replica npn stopped the transient when cold
+.options abstol=1e-13 chgtol=1e-16
+
 * corner temperature as a node, for kT/q
 Btk tk 0 V='temper+273.15'
 
@@ -42,7 +43,9 @@ Vbb bb 0 PWL(0 0 4u 0 5u 0.76)
 Ck top stp 1p
 Vstp stp 0 PWL(0 0)
 
-.nodeset v(xc.q)=0 v(xc.qb)={vdd}
+* SR latch keeper: qb to VDDA through 1 kohm at time 0 only (operating points, search)
+* (a nodeset is lost in gmin stepping, and the metastable latch failed 1 op in 19 samples)
+Gkq VDDA xc.qb cur='1e-3*v(VDDA,xc.qb)/(1+exp((time-5n)/0.5n))'
 
 .control
 set num_threads=1
@@ -91,12 +94,14 @@ echo "tau_ns = $&tau_ns"
 * plain |Vds|/(kT/q) (the weak-inversion saturation reading), smallest of all preamp devices
 set ms_s = 1e3
 set mp_s = 1e3
+set mk_s = 1e3
 foreach vv 25m -25m
   alter Vd dc = $vv
   op
   let ktq = $ktq_s
-  let vds = abs(@n.xc.xpt.nsg13_lv_pmos[vds])
-  let vdss = abs(@n.xc.xpt.nsg13_lv_pmos[vdss])
+* tail: the ten units share their nodes
+  let vds = abs(@n.xc.xpt0.nsg13_lv_pmos[vds])
+  let vdss = abs(@n.xc.xpt0.nsg13_lv_pmos[vdss])
   let ms = (vds - vdss)/ktq
   let mstrict = $ms_s
   if ms lt mstrict
@@ -138,6 +143,10 @@ foreach vv 25m -25m
   if ms lt mstrict
     set ms_s = "$&ms"
   end
+  let msink = $mk_s
+  if ms lt msink
+    set mk_s = "$&ms"
+  end
   let mp = vds/ktq
   let mplain = $mp_s
   if mp lt mplain
@@ -149,6 +158,10 @@ foreach vv 25m -25m
   let mstrict = $ms_s
   if ms lt mstrict
     set ms_s = "$&ms"
+  end
+  let msink = $mk_s
+  if ms lt msink
+    set mk_s = "$&ms"
   end
   let mp = vds/ktq
   let mplain = $mp_s
@@ -163,6 +176,10 @@ foreach vv 25m -25m
   if ms lt mstrict
     set ms_s = "$&ms"
   end
+  let msink = $mk_s
+  if ms lt msink
+    set mk_s = "$&ms"
+  end
   let vds = abs(@n.xc.xn2a.nsg13_lv_nmos[vds]) + abs(@n.xc.xn2b.nsg13_lv_nmos[vds])
   let vdss = abs(@n.xc.xn2a.nsg13_lv_nmos[vdss])
   let ms = (vds - vdss)/ktq
@@ -170,12 +187,60 @@ foreach vv 25m -25m
   if ms lt mstrict
     set ms_s = "$&ms"
   end
+  let msink = $mk_s
+  if ms lt msink
+    set mk_s = "$&ms"
+  end
 end
 alter Vd dc = 0
 let vds_margin_kt = $ms_s
 let vds_min_kt = $mp_s
 echo "vds_margin_kt = $&vds_margin_kt"
 echo "vds_min_kt = $&vds_min_kt"
+* the PTAT sinks alone, |Vds| - Vdsat (R11)
+let sink_margin_kt = $mk_s
+echo "sink_margin_kt = $&sink_margin_kt"
+
+* ================= offset: bisection on top - vh, hold closed =================
+* Decisions with the product's bit timing from t = 0 (prst 10..260 ns, strb 750..1000 ns),
+* ten halvings from 4.096 mV: the input at which cmp flips, to 8 uV, within +-8.2 mV.
+let vdd0 = v(VDDA)
+set vdd_s = "$&vdd0"
+alter @Vpr[pulse] = [ 0 $vdd_s 10n 0.2n 0.2n 0.25u 2u 1 ]
+alter @Vst[pulse] = [ 0 $vdd_s 0.75u 0.2n 0.2n 0.25u 2u 1 ]
+set x_s = 0
+set dx_s = 4.096m
+foreach k 1 2 3 4 5 6 7 8 9 10
+  alter Vd dc = $x_s
+  tran 1n 0.995u
+  let dk = -999
+  meas tran dk find v(cmp) at=0.99u
+  let nf = nfail
+  if dk eq -999
+    let nfail = nf + 1
+  end
+  let x = $x_s
+  let dx = $dx_s
+  if dk gt $vhalf_s
+    let x = x - dx
+  else
+    let x = x + dx
+  end
+  let dx = dx/2
+  set x_s = "$&x"
+  set dx_s = "$&dx"
+end
+alter Vd dc = 0
+alter @Vpr[pulse] = [ 0 $vdd_s 8.25u 0.2n 0.2n 0.25u 1u 6 ]
+alter @Vst[pulse] = [ 0 $vdd_s 9.0u 0.2n 0.2n 0.25u 1u 6 ]
+let os_search_uv = 1e6*$x_s
+if abs(os_search_uv) gt 8000
+  let nfail = nfail + 1
+end
+set ossr_s = "$&os_search_uv"
+let os_latch_uv = os_search_uv - $ospre_s
+echo "os_search_uv = $&os_search_uv"
+echo "os_latch_uv = $&os_latch_uv"
 
 * ================= transient, pass 1: hold pedestal, coupling ratio, vcm drift =================
 * vcm_drift_uv: vcm's change over the last 0.5 us of TRACK (R2: settled when top and hold open)
@@ -210,7 +275,8 @@ let ped = tp1 - pd1
 let hold_ped_uv = -1e6*ped
 let ratio = (tp2 - tp1)/10m
 echo "hold_ped_uv = $&hold_ped_uv"
-let offset_uv = $ospre_s + hold_ped_uv
+* input offset: preamp and latch (search) plus the hold pedestal
+let offset_uv = $ossr_s + hold_ped_uv
 echo "offset_uv = $&offset_uv"
 
 * ================= transient, pass 2: bits =================

@@ -1,6 +1,4 @@
-"""Post script of the conv bench: reads the run's waveforms, netlist and header in
-$SIGNOFF_DIR and prints the conversion's figures (meas/conv.py says which and how).
-Exits non-zero when something cannot be read, so no figure is made up."""
+"""Post script of the conv bench: the conversion's figures from its run folder."""
 import os
 import sys
 from pathlib import Path

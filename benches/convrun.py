@@ -1,19 +1,6 @@
-"""Command benches made of whole-circuit conversions (benches/conv.sp) at several
-temperatures or with a supply step, at the corner's process and supply.
-
-  slope  conversions at -40 and 85 C: codes_per_c from the fractional codes (R7), and
-         from the integer codes (int_codes_per_c)
-  trim   conversions at -40, 0, 27, 55 and 85 C at the corner: trimmed at 27 and 85 C on
-         fractional codes, error_c = worst |error| over the five points
-  step   one conversion at the corner's temperature with VDDA stepped by -10 mV from
-         10 us after en (during CONVERT): step_err_lsb = |fractional code - 1024 mu|
-         (second review, case 1), step_in_convert = 1 when the step fell in CONVERT
-
-Each conversion is its own ngspice run in its own folder under $SIGNOFF_DIR, with the
-sign-off's header and netlist of this corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). Runs
-go two at a time. Exits non-zero when any run fails or gives no completed conversion.
-"""
+"""Command benches made of whole-circuit conversions: slope, trim and step."""
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -26,8 +13,15 @@ from meas import conv, trim  # noqa: E402
 PARALLEL = 2
 TEMPS = {"slope": [-40.0, 85.0], "trim": [-40.0, 0.0, 27.0, 55.0, 85.0]}
 STEP_V = -0.010
-STEP_START = 11e-6          # as in benches/conv.sp: en at 1 us, step from 10 us after en
-STEP_END = 12e-6
+
+
+def step_window():
+    """Start and end of the VDDA step, read from the conversion deck's supply."""
+    m = re.search(r"^Vdda VDDA 0 pwl\(0 \{vdd\} ([0-9.]+)u \{vdd\} ([0-9.]+)u",
+                  (ROOT / "benches/conv.sp").read_text(), re.M)
+    if not m:
+        raise SystemExit("benches/conv.sp: no stepped Vdda line")
+    return float(m.group(1)) * 1e-6, float(m.group(2)) * 1e-6
 
 
 def spiceinit():
@@ -101,7 +95,8 @@ def main():
     elif mode == "step":
         f = run_one("step", None, STEP_V)
         conv.print_figures(f)
-        inside = f["t_smp_fall_us"] * 1e-6 < STEP_START and STEP_END < f["t_done_us"] * 1e-6
+        t0, t1 = step_window()
+        inside = f["t_smp_fall_us"] * 1e-6 < t0 and t1 < f["t_done_us"] * 1e-6
         print(f"step_err_lsb = {f['frac_err_lsb']:.4f}")
         print(f"step_in_convert = {1 if inside else 0}")
     else:

@@ -1,52 +1,42 @@
-"""make demo: one whole-circuit conversion at the typical corner (27 C, 1.2 V).
-
-Runs the conv bench and the front-end bench through the sign-off command's simulator
-(`signoff sim`, which is not a sign-off) and prints the code, a temperature estimate,
-t_valid and the analog current. The estimate is untrimmed: it maps the fractional code
-onto 1024 mu(T) that the front-end bench gives at -40, 0, 27, 55 and 85 C with this
-DAC's alpha, so it carries the typical front end's transfer, not a trim.
-"""
+"""make demo: one whole-circuit conversion at the typical corner."""
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
 CONFIG = "signoff/cictherm.toml"
 
 
-def sim(bench):
-    out = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"],
-                         capture_output=True, text=True)
+def sim(bench, *extra):
+    """Run one bench at tt through `signoff sim` and read the figures its post script printed."""
+    out_dir = Path("build/demo") / bench
+    out = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0",
+                          "--out", str(out_dir), *extra], capture_output=True, text=True)
     text = out.stdout + out.stderr
-    m = re.search(rf"^{bench} tt: (.*)$", text, re.M)
-    if out.returncode != 0 or not m:
+    logs = sorted(out_dir.glob(f"spec/{bench}/*/post.log"))
+    if out.returncode != 0 or not logs:
         print(text)
         sys.exit(f"the {bench} bench did not run")
     figs = {}
-    for item in m.group(1).split(", "):
-        if "=" in item:
-            k, v = item.split("=", 1)
-            try:
-                figs[k.strip()] = float(v.split("..")[0])
-            except ValueError:
-                pass
+    for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)$", logs[0].read_text(), re.M):
+        figs[m.group(1)] = float(m.group(2))
     return figs, text
 
 
 def main():
-    c, text = sim("conv")
+    c, text = sim("conv", "--at", "temp=27")
     if "t_valid_us" not in c:
         print(text)
         sys.exit("no valid conversion: see the conv bench's log")
     f, _ = sim("fe")
-    temps = [-40, 0, 27, 55, 85]
+    temps = [-40, 27, 85]
     alpha = c["alpha"]
     mu = []
     for tp in temps:
         tag = f"m{-tp}" if tp < 0 else f"{tp}"
-        vbh, vbl = f[f"vbh_{tag}"], f[f"vbl_{tag}"]
-        d = vbh - vbl
+        vbh, d = f[f"vbh_{tag}"], f[f"dvbe_{tag}"]
         mu.append(1024 * alpha * d / (vbh + alpha * d))
     t_est = float(np.interp(c["frac_code"], mu, temps))
     print("cictherm, one conversion at the typical corner (tt, 1.2 V, 27 C), transistors:")

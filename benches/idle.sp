@@ -1,9 +1,6 @@
-cictherm idle: power-down current of the analog blocks (row i_pd)
-* The whole circuit with en held low: the logic is cleared, so every control input of
-* the analog is low, and every block sits in power-down. The clock keeps running, as it
-* would in the SoC. The current is read from a transient (an operating point can be
-* taken silently from a transient and leave latches undefined), averaged over the last
-* 10 us of 20 us.
+cictherm idle: power-down current of the analog blocks, en held low
+* all-zero start (uic), as the conversion: the power-down operating point stalls in
+* the HBT self-heating network when cold; the clock runs, as in the SoC
 .include circuits/cictherm.spice
 .include circuits/cictherm_ana.spice
 .model cictherm_sar_model d_cosim simulation="$ROOT/build/cosim/cictherm_sar_cosim.so"
@@ -14,13 +11,20 @@ Vclk clk 0 pulse(0 {vddd} 0.25u 200p 200p 249.8n 500n)
 Xdut VDDA VDDD 0 en clk c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done cictherm
 .control
 set num_threads=1
-save i(Vdda) v(xdut.xana.top) v(xdut.xana.vbh)
-tran 10n 20u
+save i(Vdda) v(xdut.xana.top) v(xdut.xana.vbh) v(xdut.xana.vcm) v(xdut.bias_ok)
+tran 10n 20u 0 10n uic
+* average of the last 10 us, from a transient
 meas tran iavg avg i(Vdda) from=10u to=20u
 meas tran vtop max v(xdut.xana.top) from=10u to=20u
+meas tran vvcm max v(xdut.xana.vcm) from=10u to=20u
+meas tran vok max v(xdut.bias_ok) from=10u to=20u
 let ipd = -iavg*1e9
 let vtop_mv = vtop*1e3
+let vcm_mv = vvcm*1e3
+let ok_mv = vok*1e3
 echo "i_pd_na = $&ipd"
 echo "top_max_mv = $&vtop_mv"
+echo "vcm_max_mv = $&vcm_mv"
+echo "bias_ok_max_mv = $&ok_mv"
 .endc
 .end

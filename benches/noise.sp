@@ -1,24 +1,5 @@
-* cictherm repeatability estimate (R8), at the corner's temperature and supply.
-* The real bias, front end, vcm buffer and comparator; a stand-in top plate: the DAC's two
-* arrays as kit cap_cmim with their dummies, and its top switch (the same NMOS, w=4u, gate on): its channel
-* noise gives kT/C of the top plate, and its R*C against the hold switch's sets how much
-* of vcm's noise the two held nodes do not share. Sources, each printed:
-*   1 preamp: .noise of v(xr,xt) with its real load (StrongARM inputs, band-limit caps),
-*     1 kHz .. 1 GHz (below: offset drift, in the trim and offset budget), input-referred;
-*   2 frozen at the hold: .noise of v(top) - v(vh) while tracking, 1 Hz .. 3 ft of the
-*     comparator's input pair: kT/C of
-*     the top and hold switches, and what vcm, the bias and VBH (through C_B) leave
-*     between the two sampled nodes;
-*   3 the front end at the decision: a second bias and front end with the loads of the
-*     decision, VBH and VBL weighted as they reach the top plate, 10 kHz .. 10 GHz (below,
-*     the same slow noise was frozen at the hold ten microseconds earlier);
-*   4 StrongARM: an estimate from its input pair (not a .noise: it is time-varying).
-* One LSB and one degree at the top plate come from this run: C_top from the AC current
-* into the top plate, VBH and VBL from the operating point, the slope from a second
-* operating point 1 K warmer; Cu and alpha from single kit units in this run (the DAC
-* generator's unit sides), so that one LSB and the top plate's kT/C follow the cap corner.
-* Conditions: en = 1, smpt = 1 (hold switch closed: tracking), prst = strb = 0 (preamp
-* running, latch in reset: its input pair is the preamp's load).
+* cictherm repeatability estimate: comparator .noise plus kT/C, in degrees at the corner
+* tracking: en = smpt = 1, prst = strb = 0 (the StrongARM's input pair loads the preamp)
 .options sparse
 
 Vdd VDDA 0 {vdd}
@@ -37,12 +18,12 @@ Vd top topi DC 0 AC 1
 * the DAC's arrays while tracking: 1024 A units and the A dummy on VSS, 1024 B units and the
 * B dummy on VBH, as kit cap_cmim (m = 1025: one instance of each side, no mismatch here)
 XCta top 0 cap_cmim w=1.14u l=1.14u m=1025
-XCtb top vbh cap_cmim w=3.32u l=3.32u m=1025
+XCtb top vbh cap_cmim w=3.275u l=3.28u m=1025
 * single units for this run's Cu, alpha = C_B unit / Cu and the StrongARM's p-node MIM
 Vcu cu 0 DC 0 AC 1
 XCu cu 0 cap_cmim w=1.14u l=1.14u
 Vcb cb 0 DC 0 AC 1
-XCb cb 0 cap_cmim w=3.32u l=3.32u
+XCb cb 0 cap_cmim w=3.275u l=3.28u
 Vcp cpn 0 DC 0 AC 1
 XCpm cpn 0 cap_cmim w=18u l=18u
 * one of the ten hold-capacitor units of the comparator, for the hold's kT/C reference
@@ -57,8 +38,8 @@ XChu chu 0 cap_cmim w=36.5u l=36.5u
 Xb2 VDDA 0 en vbp2 vbn2 ok2 cictherm_bias
 Xfe2 VDDA 0 vbp2 vbh2 vbl2 cictherm_fe
 XCbh2a vbh2 0 cap_cmim w=1.14u l=1.14u m=410
-XCbh2b vbh2 0 cap_cmim w=3.32u l=3.32u m=410
-XCbl2 vbl2 0 cap_cmim w=3.32u l=3.32u m=614
+XCbh2b vbh2 0 cap_cmim w=3.275u l=3.28u m=410
+XCbl2 vbl2 0 cap_cmim w=3.275u l=3.28u m=614
 * dec = wh v(vbh2) + wl v(vbl2); the gains are placeholders until the control sets them
 Edh dec decm vbh2 0 0
 Edl decm 0 vbl2 0 0
@@ -74,7 +55,7 @@ Vlp lp 0 0.2
 set num_threads=1
 * ---- one LSB and one degree at the top plate ----
 * Cu and alpha = C_B unit / Cu from the single units (the generator's sides: A 1.14 um,
-* B 3.32 um square; 2.1318 fF and 8.00488 at the typical cap corner)
+* B 3.275 x 3.28 um; 2.1318 fF and 7.8044 at the typical cap corner)
 ac lin 1 10k 10k
 let cu = mag(i(Vcu))/(2*pi*10k)
 let alpha = mag(i(Vcb))/mag(i(Vcu))
@@ -158,7 +139,7 @@ alter Edl gain = $wl_s
 
 * ---- 1: preamp output noise, input-referred through the DC gain ----
 noise v(xc.xr,xc.xt) Vd dec 20 1k 1g 1
-* shares: pair (xp1, xp2), tail (xpt), PTAT sinks (xn*), rppd loads (R8: they must make
+* shares: pair (xp1, xp2), tail (xpt0..9), PTAT sinks (xn*), rppd loads (R8: they must make
 * noise), reset switch (xsp). Per-device total vectors carry a trailing blank in their
 * names, so the components are summed.
 let pr2 = 0
@@ -168,7 +149,7 @@ foreach d xp1 xp2
   end
 end
 let tl2 = 0
-foreach d xpt
+foreach d xpt0 xpt1 xpt2 xpt3 xpt4 xpt5 xpt6 xpt7 xpt8 xpt9
   foreach s flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
     let tl2 = tl2 + onoise_total_n.xc.{$d}.nsg13_lv_pmos_{$s}^2
   end

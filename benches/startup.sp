@@ -1,93 +1,113 @@
-cictherm startup bench: bias + front end from both start states
-* Case A: VDDA ramps 0 -> {vdd} in 10 us with en tied to VDDA.
-* Case B: VDDA settled, en rises at 2 us (200 ps edge).
-* Each case has its own bias and front end, and separate supplies for the bias and the
-* front end. The front end's supply current is I + 8I, both copies of vbp, so it reaches
-* 95 % of its final value when the 8I branch does: it stands for the 8I current.
-* Start of a case: the ramp passing 0.95 {vdd} (A), en crossing {vdd}/2 (B).
-* t_bias_us: the worse case's time from its start to the 8I current at 95 % of its final
-* value (the last entry into the +-5 % band, so an overshoot counts); t_bias_ok_us likewise for bias_ok's first rise through {vdd}/2;
-* bias_lead_*_us = t(bias_ok rises) - t(8I at 95 %): positive, no sample before the bias.
-
-* supply value for the control section ({vdd} is a netlist parameter)
+cictherm startup: the analog part from both start states, front end on its own supply
+* case A (ka = 1): VDDA ramps 0 -> {vdd} in 10 us, en tied to VDDA
+* case B (kb = 1): VDDA settled, en rises at 2 us
+.param ka=1 kb=0
 vref vdd_ref 0 {vdd}
+vdda VDDA 0 pwl(0 {kb*vdd} 10u {vdd})
+* the bias and the front end on supplies of their own, for their currents
+vbias VDDB 0 pwl(0 {kb*vdd} 10u {vdd})
+vfe VDDF 0 pwl(0 {kb*vdd} 10u {vdd})
+een en enx VDDA 0 {ka}
+venx enx 0 pwl(0 0 2u 0 2.0002u {kb*vdd})
 
-* ---- case A: supply ramp, en = VDDA
-vba vdda_a 0 pwl(0 0 10u {vdd})
-vfa vddf_a 0 pwl(0 0 10u {vdd})
-xba vdda_a 0 vdda_a vbp_a vbn_a ok_a cictherm_bias
-xfa vddf_a 0 vbp_a vbh_a vbl_a cictherm_fe
-
-* ---- case B: settled supply, en rises at 2 us
-vbb vdda_b 0 {vdd}
-vfb vddf_b 0 {vdd}
-venb en_b 0 pwl(0 0 2u 0 2.0002u {vdd})
-xbb vdda_b 0 en_b vbp_b vbn_b ok_b cictherm_bias
-xfb vddf_b 0 vbp_b vbh_b vbl_b cictherm_fe
+* the five blocks as cictherm_ana joins them; the logic's inputs held low
+Xbias VDDB 0 en vbp vbn bias_ok cictherm_bias
+Xfe VDDF 0 vbp vbh vbl cictherm_fe
+Xvcm VDDA 0 en vbp vbn vcm cictherm_vcm
+Xdac VDDA 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbh vbl vcm top cictherm_cdac
+Xcmp VDDA 0 en vbp vbn 0 top vcm 0 0 cmp cictherm_comp
+* cictherm_ana's wire loads between blocks (estimates, doc/floorplan.md)
+Cwvbp vbp 0 50f
+Cwvbn vbn 0 40f
+Cwvbh vbh 0 35f
+Cwvbl vbl 0 30f
+Cwvcm vcm 0 25f
+Cwtop top 0 23f
+Cwok bias_ok 0 20f
+Cwcmp cmp 0 20f
 
 .control
 set num_threads=1
-save v(vdd_ref) v(vdda_a) v(ok_a) v(en_b) v(ok_b) v(vbp_a) v(vbp_b) v(vbh_a) v(vbh_b) i(vfa) i(vfb) i(vba) i(vbb)
-* uic: start from the all-zero state (a defined start state: case A's supply is 0 V,
-* case B settles into power-down before en rises at 2 us). An operating point at
-* VDDA = 0 V can stall in the kit's HBT self-heating network (sign-off and simulator notes, section ngspice): it did
-* for 1 of 10 mismatch samples at ff_hot.
-tran 5n 40u 0 20n uic
-
-let ifa = -i(vfa)
-let ifb = -i(vfb)
+save v(vdd_ref) v(VDDA) v(en) v(bias_ok) i(vfe) i(vbias)
+* uic: the all-zero start state (an operating point at 0 V can stall in the kit's HBT
+* self-heating network). tmax 20 ns: leads within 1 ns of a 10 ns run; at 50 ns an npn of
+* the drawn front end stopped with 'timestep too small' (ss_cold, 1.26 V, case B)
+tran 5n 30u 0 20n uic
+let ife = -i(vfe)
 let vdd = v(vdd_ref)[0]
 let vh = 0.5*vdd
 let v95 = 0.95*vdd
+* start: the ramp through 0.95 vdd
+meas tran t0_a when v(VDDA)=v95 rise=1
+meas tran ife_fin_a avg ife from=25u to=30u
+* settled: the last entry into +-5 % of the final current (an overshoot counts)
+let dev = abs(ife/ife_fin_a - 1)
+meas tran t95_a when dev=0.05 fall=last
+meas tran tok_a when v(bias_ok)=vh rise=1
+meas tran ok_end_a find v(bias_ok) at=30u
+let t_bias_a = (t95_a - t0_a)*1e6
+let t_ok_a = (tok_a - t0_a)*1e6
+let lead_a = (tok_a - t95_a)*1e6
+let ife_a = 1e6*ife_fin_a
+echo "bias_lead_a_us = $&lead_a"
+echo "t_bias_a_us = $&t_bias_a"
+echo "t_bias_ok_a_us = $&t_ok_a"
+echo "i_fe_final_a_ua = $&ife_a"
+echo "bias_ok_end_a_v = $&ok_end_a"
+set tba = "$&t_bias_a"
+set toa = "$&t_ok_a"
+set leada = "$&lead_a"
 
-* start of each case
-meas tran ta0 when v(vdda_a)=v95 rise=1
-meas tran tb0 when v(en_b)=vh rise=1
-* final front-end currents (mean of the last 5 us)
-meas tran ifa_fin avg ifa from=35u to=40u
-meas tran ifb_fin avg ifb from=35u to=40u
-* settled: the last time the current enters the +-5 % band around its final value
-* (covers "reaches 95 %" from below, and an overshoot from above)
-let deva = abs(ifa/ifa_fin - 1)
-let devb = abs(ifb/ifb_fin - 1)
-meas tran ta95 when deva=0.05 fall=last
-meas tran tb95 when devb=0.05 fall=last
-* bias_ok: first rise (conservative for the lead) and its level at the end
-meas tran taok when v(ok_a)=vh rise=1
-meas tran tbok when v(ok_b)=vh rise=1
-meas tran oka_end find v(ok_a) at=40u
-meas tran okb_end find v(ok_b) at=40u
-* bias_ok must stay low in case B before en rises (after the uic start, 0.5 us)
-meas tran okb_pre max v(ok_b) from=0.5u to=2u
+* case B, same circuit and sample
+alterparam ka=0
+alterparam kb=1
+reset
+tran 5n 20u 0 20n uic
+let ife = -i(vfe)
+let ibias = -i(vbias)
+let vdd = v(vdd_ref)[0]
+let vh = 0.5*vdd
+* start: en through vdd/2
+meas tran t0_b when v(en)=vh rise=1
+meas tran ife_fin_b avg ife from=15u to=20u
+meas tran ib_fin_b avg ibias from=15u to=20u
+meas tran ib_pd_b avg ibias from=1u to=2u
+let dev = abs(ife/ife_fin_b - 1)
+meas tran t95_b when dev=0.05 fall=last
+meas tran tok_b when v(bias_ok)=vh rise=1
+meas tran ok_end_b find v(bias_ok) at=20u
+* bias_ok low in power-down (after the zero start)
+meas tran ok_pre_b max v(bias_ok) from=0.5u to=2u
+let t_bias_b = (t95_b - t0_b)*1e6
+let t_ok_b = (tok_b - t0_b)*1e6
+let lead_b = (tok_b - t95_b)*1e6
+let ife_b = 1e6*ife_fin_b
+let ib_ua = 1e6*ib_fin_b
+let ib_pd_na = 1e9*ib_pd_b
+echo "bias_lead_b_us = $&lead_b"
+echo "t_bias_b_us = $&t_bias_b"
+echo "t_bias_ok_b_us = $&t_ok_b"
+echo "i_fe_final_b_ua = $&ife_b"
+echo "bias_ok_end_b_v = $&ok_end_b"
+echo "bias_ok_before_en_v = $&ok_pre_b"
+echo "i_bias_ua = $&ib_ua"
+echo "i_bias_pd_na = $&ib_pd_na"
 
-let t_bias_a = (ta95 - ta0)*1e6
-let t_bias_b = (tb95 - tb0)*1e6
-let t_ok_a = (taok - ta0)*1e6
-let t_ok_b = (tbok - tb0)*1e6
-let lead_a = (taok - ta95)*1e6
-let lead_b = (tbok - tb95)*1e6
-let t_bias = t_bias_a
-if t_bias_b > t_bias_a
+* the worse case of the two
+let t_bias = $tba
+if t_bias_b > t_bias
   let t_bias = t_bias_b
 end
-let t_ok = t_ok_a
-if t_ok_b > t_ok_a
+let t_ok = $toa
+if t_ok_b > t_ok
   let t_ok = t_ok_b
 end
-let ifa_ua = 1e6*ifa_fin
-let ifb_ua = 1e6*ifb_fin
+let lead = $leada
+if lead_b < lead
+  let lead = lead_b
+end
 echo "t_bias_us = $&t_bias"
 echo "t_bias_ok_us = $&t_ok"
-echo "bias_lead_a_us = $&lead_a"
-echo "bias_lead_b_us = $&lead_b"
-echo "t_bias_a_us = $&t_bias_a"
-echo "t_bias_b_us = $&t_bias_b"
-echo "t_bias_ok_a_us = $&t_ok_a"
-echo "t_bias_ok_b_us = $&t_ok_b"
-echo "i_fe_final_a_ua = $&ifa_ua"
-echo "i_fe_final_b_ua = $&ifb_ua"
-echo "bias_ok_end_a_v = $&oka_end"
-echo "bias_ok_end_b_v = $&okb_end"
-echo "bias_ok_before_en_v = $&okb_pre"
+echo "bias_lead_us = $&lead"
 .endc
 .end

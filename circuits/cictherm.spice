@@ -1,11 +1,5 @@
-* cictherm: the whole circuit. The analog part (cictherm_ana) as transistors, and the
-* SAR logic (rtl/cictherm_sar.sv) run inside ngspice by d_cosim through Verilator.
-* The logic's outputs reach VDDA through bridges with set 200 ps edges and then the
-* transistor drivers inside cictherm_cdac; code and done come out at the VDDD level.
-* The deck that includes this file defines the d_cosim model, since its library path
-* is the project's:
-*   .model cictherm_sar_model d_cosim simulation="$ROOT/build/cosim/cictherm_sar_cosim.so"
-* Hand-written.
+* cictherm: the whole circuit, analog as transistors and the SAR logic through d_cosim
+* the deck defines cictherm_sar_model (its library path is the project's)
 .subckt cictherm VDDA VDDD VSS en clk c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done
 Xana VDDA VSS en smpt smp act b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 prst strb cmp bias_ok
 + cictherm_ana
@@ -17,7 +11,7 @@ ain [en bias_ok cmp] [den dbok dcmp] cictherm_in_vdda
 * the logic: one input vector and one output vector (rtl/cictherm_sar_cosim.v)
 asar [dclk den dbok dcmp] [dact dsmpt dsmp db9 db8 db7 db6 db5 db4 db3 db2 db1 db0
 + dprst dstrb dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone] cictherm_sar_model
-* out of the logic: 200 ps edges, as the architecture sets
+* out of the logic: 200 ps edges
 aana [dact dsmpt dsmp db9 db8 db7 db6 db5 db4 db3 db2 db1 db0 dprst dstrb]
 + [act smpt smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 prst strb] cictherm_out_vdda
 aout [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone] [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done]

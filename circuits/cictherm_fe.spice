@@ -1,39 +1,14 @@
-* cictherm_fe: npn13G2 front end, VBL = Vbe at I, VBH = Vbe at 8I, dVbe = (kT/q) ln 8
-*
-* Ports: VDDA VSS vbp vbh vbl
-*   vbp from cictherm_bias: a PMOS unit (w=4u l=4u) carries I = 2 uA (PTAT, tt 27 C).
-*   vbl: npn13G2 Nx=10 diode at I  = 2 uA  (1 unit)
-*   vbh: npn13G2 Nx=10 diode at 8I = 16 uA (8 units)
-*
-* Sources: nine equal PMOS units, 1 + 8, to be drawn as a 3x3 common centroid (the 1x
-* unit in the centre, the 8 around it) inside a ring of 16 tied-off dummies; the two npn
-* interleaved. Units are separate instances so the drawing and LVS map one to one.
-* Unit in moderate inversion (Vsg - |Vth| about 0.1 V), L = 4u for low DIBL and low
-* mismatch. Headroom: at 1.14 V, -40 C (ss) VBH = 0.77 V leaves 0.37 V of Vsd, about three
-* times the unit's Vsd at saturation; no cascode fits.
-* The 1:8 ratio sets dVbe; the 55 mV larger Vsd of the 1x unit raises I by about 0.3 %
-* (0.1 mV of dVbe). The kit's npn itself gives dVbe = 1.012 to 1.033 x (kT/q) ln 8 from
-* -40 to 85 C even from ideal PTAT sources (high-level and ohmic terms): alpha absorbs it.
-*
-* Power-down: vbp = VDDA turns all nine units off (1.7 nA of leakage at ff, 85 C);
-* vbh and vbl then sit where the units' leakage meets their own diodes (0.29 / 0.23 V at
-* ff_hot, 0.41 / 0.13 V at ss_cold). No enable here: the block is a pure load of vbp.
-* Self-heating (sign-off and simulator notes, section ngspice: it can stall at zero
-* current or cold): with the model's default selft=1, block transients from the
-* power-down operating point (en = 0 at t = 0) ran at tt, ss_cold and ff_hot. An operating
-* point with VDDA = 0 V stalled once (in the bias replica's npn, one ff_hot mismatch
-* sample), and the whole circuit's power-down operating point stalled at ss_cold -40 C
-* and tt 0 C, so the start-up and conversion benches start from uic all-zero: the
-* defined start state. Any other stalling power-down bench: .ic v(vbh)=0 v(vbl)=0.
-* Matching: the kit gives every npn13G2 instance 10 % (1 sigma) of Is mismatch whatever
-* its Nx, i.e. sigma(dVbe) = (kT/q) x 0.14 = 3.7 mV at 27 C (7 % of dVbe): a PTAT gain
-* error that the two-point trim takes out, but one the model must carry.
+* cictherm_fe: npn13G2 front end, VBL = Vbe at I, VBH = Vbe at 8I
 
 .subckt cictherm_fe VDDA VSS vbp vbh vbl
 
-* ---- 1x source (centre of the 3x3)
+* ---- sources: nine equal PMOS units from vbp (I = 2 uA each at tt, 27 C), 1 + 8
+* L = 4u for low DIBL and mismatch, moderate inversion; no cascode fits the 0.37 V of
+* Vsd left at ss, -40 C, 1.14 V (about three times Vdsat). Separate units, one per
+* place of the 3x3 common centroid.
+* 1x, the centre; its 55 mV more Vsd adds 0.3 % of I (0.1 mV of dVbe)
 XP0 vbl vbp VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* ---- 8x source (the eight around the centre)
+* 8x, the eight around it
 XP1 vbh vbp VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XP2 vbh vbp VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XP3 vbh vbp VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -42,7 +17,7 @@ XP5 vbh vbp VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=
 XP6 vbh vbp VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XP7 vbh vbp VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XP8 vbh vbp VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* ---- dummy ring (16 units, gate, drain, source and bulk at VDDA: no current)
+* dummy ring, all terminals at VDDA
 XD01 VDDA VDDA VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XD02 VDDA VDDA VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XD03 VDDA VDDA VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -60,18 +35,35 @@ XD14 VDDA VDDA VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u 
 XD15 VDDA VDDA VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XD16 VDDA VDDA VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* ---- npn pair, equal devices (Nx = 10), diode-connected, emitters and substrate at VSS
-XQL vbl vbl VSS VSS npn13G2 Nx=10
-XQH vbh vbh VSS VSS npn13G2 Nx=10
+* ---- npn sides: ten equal Nx = 1 instances each, interleaved in common centroid
+* The kit draws each npn13G2's area once (10 % sigma, whatever Nx): ten a side take
+* sigma(dVbe) at 27 C from 3.4 mV to 0.9 to 1.25 mV (30 samples, sources included; R9)
+* and keep Nx = 10's emitter area and current density.
+XQL0 vbl vbl VSS VSS npn13G2 Nx=1
+XQL1 vbl vbl VSS VSS npn13G2 Nx=1
+XQL2 vbl vbl VSS VSS npn13G2 Nx=1
+XQL3 vbl vbl VSS VSS npn13G2 Nx=1
+XQL4 vbl vbl VSS VSS npn13G2 Nx=1
+XQL5 vbl vbl VSS VSS npn13G2 Nx=1
+XQL6 vbl vbl VSS VSS npn13G2 Nx=1
+XQL7 vbl vbl VSS VSS npn13G2 Nx=1
+XQL8 vbl vbl VSS VSS npn13G2 Nx=1
+XQL9 vbl vbl VSS VSS npn13G2 Nx=1
+XQH0 vbh vbh VSS VSS npn13G2 Nx=1
+XQH1 vbh vbh VSS VSS npn13G2 Nx=1
+XQH2 vbh vbh VSS VSS npn13G2 Nx=1
+XQH3 vbh vbh VSS VSS npn13G2 Nx=1
+XQH4 vbh vbh VSS VSS npn13G2 Nx=1
+XQH5 vbh vbh VSS VSS npn13G2 Nx=1
+XQH6 vbh vbh VSS VSS npn13G2 Nx=1
+XQH7 vbh vbh VSS VSS npn13G2 Nx=1
+XQH8 vbh vbh VSS VSS npn13G2 Nx=1
+XQH9 vbh vbh VSS VSS npn13G2 Nx=1
 
-* ---- decoupling of VBH: VBH is sampled on C_B at the hold and read at each decision; its
-* own noise (about kT/2C of the node) reached the top plate through C_B, 23 uV rms at
-* ff_hot in the noise bench with C_B alone. 30 pF more (47 pF with C_B) takes it to about
-* 5 uV and holds VBH while bits switch. Cost: 23 pC more to charge after en, about 2 us
-* at 8I cold, inside the bias start and WAIT (conv at ss_cold -40 C: code 315 for
-* 1024 mu = 315.0). VBL gets none: 20 pF there took 3.5 uV off the decision noise but
-* needed about 10 us to charge at I cold, and the -40 C conversion at ss_cold failed.
-* 2.0 pF cap_cmim units, as the comparator's hold capacitor.
+* ---- VBH decoupling: 15 x 2.0 pF cap_cmim (the comparator's hold unit)
+* 30 pF took VBH's own noise at the top plate from 23 to about 5 uV (ff_hot) and holds
+* VBH while bits switch; charging it after en takes about 2 us at 8I cold. VBL has
+* none: 20 pF there needed about 10 us at I cold (ss_cold -40 C conversion failed).
 XCH00 vbh VSS cap_cmim w=36.5u l=36.5u
 XCH01 vbh VSS cap_cmim w=36.5u l=36.5u
 XCH02 vbh VSS cap_cmim w=36.5u l=36.5u
@@ -87,10 +79,5 @@ XCH11 vbh VSS cap_cmim w=36.5u l=36.5u
 XCH12 vbh VSS cap_cmim w=36.5u l=36.5u
 XCH13 vbh VSS cap_cmim w=36.5u l=36.5u
 XCH14 vbh VSS cap_cmim w=36.5u l=36.5u
-
-* ---- estimated wire loads (ESTIMATES until the layout is drawn and extracted)
-CWH vbh VSS 30f
-CWL vbl VSS 20f
-CWP vbp VSS 20f
 
 .ends cictherm_fe

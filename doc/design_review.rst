@@ -1,13 +1,183 @@
-Design review: cases from the second review of the plan
-========================================================
+Design review of cictherm
+=========================
 
-The second review of the plan found three cases by reading the plan and the
-specification. Each was checked with the shortest run that shows it, and each held
-for the plan as written. Their tests, the runs that show them and where they stand
-are in the project's review table (Review findings and the tests that carry them).
+Every finding of the reviews of the plan (R1 to R8, design review of the architecture
+plan), of the first cut (R9 to R19) and the second review's three cases, each with its
+failing case, severity, fix, the test or run that covers it and where it stands. Where
+it stands is the CI run of commit CIRUN unless the row names another run; its figures
+are in the README. The second review's cases are described below the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 6 18 18 18 18
+
+   * - finding
+     - what
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - where it stands
+   * - R1
+     - Alpha 9.5 with a one-emitter npn fails slope and trim
+     - high
+     - kit npn13G2 at Nx = 1, PTAT bias: 1.234 codes/C at alpha 9.5, 3.4 C of trimmed curvature
+     - 10 emitter units a side and alpha near 8, set from the measured front end (now 7.8, R9)
+     - fe bench: rows fe_slope, fe_curvature; spec row slope
+     - met at every corner
+   * - R2
+     - The arrays' charge goes through vcm
+     - high
+     - 7 to 18 pC into a quiet vcm when sampling starts: code 0
+     - TRACK of 8 cycles; vcm a follower that sinks on demand
+     - conv prints vcm_err_uv; rows t_valid, vcm_stability
+     - met; vcm's move between hold and done is common to the top plate and the held reference (second review, case 1), printed, not a row
+   * - R3
+     - One clock edge opened the top plate and moved the bottom plates
+     - high
+     - a 0.5 ns overlap loses 2 to 4 LSB that change with corner
+     - smpt falls half a cycle before smp and the MSB
+     - rows conv_hold and cdac_break_before_make; logic bench monitor
+     - met at every corner
+   * - R4
+     - The preamp's loads leave its pair in triode when hot
+     - high
+     - gain*n*kT/q across rppd loads: the pair's Vsd 0 to 0.05 V at ff_hot
+     - PTAT sinks carry part of each branch; vcm from a replica; PMOS-input StrongARM
+     - rows comp_gain, comp_vds
+     - met at every corner and both supply ends (R11)
+   * - R5
+     - en was the only reset; bias_ok was looked at once
+     - high
+     - supply ramp with en high, a short en pulse, bias_ok on a slow ramp
+     - asynchronous clear on en and bias_ok, released through a synchroniser; bias_ok from a replica of the 8I branch
+     - logic bench cases, Icarus reset test, startup rows
+     - met
+   * - R6
+     - The comparator had no bias port
+     - medium
+     - a preamp tail from elsewhere lets gm R drift
+     - vbp and vbn are ports of cictherm_comp
+     - row comp_gain at every corner
+     - met
+   * - R7
+     - Noiseless trim points are quantised and the trim magnifies it
+     - high
+     - up to 2.16 LSB = 1.6 C from integer codes
+     - fractional code from the final residue; V_LSB from the same run
+     - trim and slope benches; pytest of the formula
+     - met; row trim_error_transistor
+   * - R8
+     - The noise budget holds at every corner
+     - high
+     - 38 uV at 85 C, 0.27 C
+     - preamp band limit, hold switch matched to the top switch, 30 pF on VBH, larger latch nodes
+     - row repeatability at every corner
+     - met, as an estimate
+   * - R9
+     - One npn instance a side nearly spends the trim budget
+     - high
+     - the kit draws npn area once per instance: trimmed curvature mean + 3 sigma 1.86 C at tt (30 seeds)
+     - 10 x Nx = 1 a side, interleaved in common centroid in the drawn front end; alpha re-taken (7.8)
+     - row fe_curvature_mismatch (30 samples, 3 sigma, at most 1.2 C); fe_slope, slope
+     - met
+   * - R10
+     - The vcm buffer's stability was not shown; mismatch breaks it
+     - high
+     - 3-sigma offset of the crossed loads leaves 11 degrees at ss, -40 C, 1.14 V
+     - crossed ratio 1/2, separate instances
+     - vcmstab bench: locked row vcm_stability; row vcm_stability_mismatch with samples
+     - met at every corner (idle load the worse, about 68 degrees at ff_hot) and in every sample at ss_cold (worst about 61 degrees)
+   * - R11
+     - The preamp pair leaves saturation at ff, 85 C, 1.14 V
+     - medium
+     - smallest \|Vds\| 2.70 kT/q against 4
+     - I_u R1 of the vcm replica 22 % shorter (R1 260 um)
+     - comp rows with at = {vdd = [1.14, 1.26]} at every corner
+     - met at every corner and both supply ends: smallest \|Vds\| about 4.7 kT/q at ff, 1.14 V; the PTAT sinks' \|Vds\| - Vdsat is printed (about -0.1 kT/q when cold)
+   * - R12
+     - bias_ok's lead shrinks with a high supply when slow and cold
+     - medium
+     - 46 ns at ss, 1.26 V, -40 C
+     - clamped start-up injector, a faster core (P1 at 2 uA), 0.6 pF delay
+     - startup rows at both supply ends; row startup_bias_lead_mismatch (10 samples at ff_hot, 1.14 V, the worst place now)
+     - met: the lead at ss, 1.26 V, -40 C is now about 2 us
+   * - R13
+     - m copies in matched places misstate the mismatch runs
+     - medium
+     - XM2 (m = 32), XNT (m = 16), the vcm loads and the comparator tail vary as one small device
+     - one device of the whole width (ng) or separate instances; none left
+     - read in every netlist; the mismatch rows of R9, R10, R12
+     - fixed
+   * - R14
+     - Only the front end and the DAC carried wire loads
+     - medium
+     - the specification simulates schematics with estimated wire loads
+     - estimates inside bias, vcm and comp, and on every net between blocks from the floor plan (doc/floorplan.md); none on the drawn front end, which is extracted
+     - every whole-circuit bench
+     - fixed, as estimates
+   * - R15
+     - The start-up bench omitted most of the bias's load
+     - low
+     - vbp lacked the comparator tail and the vcm buffer
+     - the startup bench holds the whole analog part
+     - startup rows
+     - met
+   * - R16
+     - The front-end rows used alpha 8.0, not the array's
+     - low
+     - 7.957 at bcs, 8.045 at wcs
+     - the fe bench reads alpha from the DAC netlist at its corner
+     - rows fe_slope, fe_curvature, fe_curvature_mismatch
+     - fixed
+   * - R17
+     - A conversion counted as valid within 4 LSB of mu
+     - medium
+     - 4 LSB is about 3 C, looser than the sensor's 2 C
+     - valid within 1 LSB of floor(1024 mu)
+     - rows t_valid, i_conv (figures only for a valid code)
+     - met
+   * - R18
+     - With en high on a supply ramp the conversion runs below 1.14 V
+     - medium
+     - bias_ok rises near 0.9 V on a 200 us ramp
+     - none in the circuit: the README and datasheet state that en rises with VDDA inside its range
+     - one whole-circuit run on a 200 us ramp (make ramp), recorded in the design notes
+     - run once at tt: done at 1.04 V, code one LSB under floor(1024 mu)
+   * - R19
+     - The power-down bench could not simulate cold
+     - medium
+     - idle at tt, 0 C: 'timestep too small', no figure
+     - the idle bench starts from the all-zero state
+     - row pd_leakage at every corner and both temperature ends; locked i_pd at ff_hot
+     - met
+   * - case 1
+     - A 1 mV supply change moved the result by about 6 C
+     - high
+     - vcm follows VDDA, the held top plate does not
+     - the comparator's reference is vcm held on 20 pF, opened with the top plate
+     - rows comp_ref_step, supply_step, supply_step_timing
+     - met
+   * - case 2
+     - The fractional code hid decision errors
+     - high
+     - D - residue/V_LSB returns 1024 mu for any D
+     - the correction is limited to [0, 1) LSB
+     - pytest case with a code 2 LSB off
+     - fixed
+   * - case 3
+     - A bias_ok drop after done erased the code
+     - medium
+     - a short drop cleared code and done under the same enable
+     - after done only en clears; before done a drop returns to IDLE
+     - logic bench cases
+     - fixed
+
+Cases from the second review of the plan
+----------------------------------------
 
 1. Supply step during a conversion
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The comparator compared the held top plate with a live vcm. vcm is set a PMOS Vsg
 below VDDA and so follows VDDA, while the held top plate, whose capacitors go to VSS
 and to diodes on VSS, does not. A 1 mV change of VDDA after TRACK therefore moved the
@@ -20,7 +190,7 @@ and the step bench steps VDDA by -10 mV during CONVERT in a whole conversion (ro
 supply_step and supply_step_timing).
 
 2. Fractional code hides decision errors
-----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The trim bench formed the fractional code as D - residue/V_LSB. The final residue is
 V_LSB (D - 1024 mu), so this returned 1024 mu for any D, a wrong one included, and a
 comparator or search error never reached the trimmed figure.
@@ -30,7 +200,7 @@ correct floor code leaves; a larger decision error stays in the code that is tri
 and judged. A pytest case feeds a code 2 LSB off and expects it to stay.
 
 3. bias_ok drop after done
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 The logic cleared all state whenever en AND bias_ok was low, so a short bias_ok drop
 after done (a supply step from 1.26 to 1.14 V, say) erased the code and done that the
 port table promises to hold until en falls, and a second conversion ran under the same

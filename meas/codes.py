@@ -1,11 +1,4 @@
-"""Codes of the SAR: from bit voltages, the ideal code, and the fractional code (R7).
-
-The final residue on the top plate is V_top - vcm = V_LSB * (D - 1024 mu) for the final
-code D, and a correct floor code leaves it in (-1, 0] LSB. The fractional code
-D - residue/V_LSB undoes the quantisation. Its correction is limited to [0, 1) LSB, the
-range that a correct floor code can leave, so a decision error of the circuit stays in
-the figure that the trim bench judges (second review, case 2).
-"""
+"""Codes of the SAR: from bit voltages, the ideal code, and the fractional code (R7)."""
 from __future__ import annotations
 
 import math

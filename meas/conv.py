@@ -1,22 +1,4 @@
-"""Figures of one whole-circuit conversion (benches conv, slope, trim, step).
-
-Reads the waveforms that the conversion deck writes (wrdata, in the order of VECTORS) and
-the netlist and header of the same run, and returns the figures:
-
-  code          the code at done
-  mu_1024       1024 mu, mu = alpha dVbe / (VBH + alpha dVbe) from this run's VBH, VBL at
-                hold (smpt falling) and alpha = C_B/C_A of the DAC netlist at this corner
-  abs_err_lsb   |code - floor(1024 mu)|
-  frac_code     code + correction from the final residue, V_LSB fitted from this run's
-                top-plate voltages at the ten trials (R7); the correction is limited to
-                [0, 1) LSB (second review, case 2)
-  hold_ns       smp falling minus smpt falling (R3)
-  vcm_err_uv    vcm at hold minus vcm at done (R2)
-  bias_lead_us  smp rising minus the time the front end's 8I current reaches 95 % of its
-                value at done (no early sample)
-  t_valid_us    done minus en, only for a completed conversion within 4 LSB of mu
-  i_avg_ua      average analog supply current from en to done, likewise
-"""
+"""Figures of one whole-circuit conversion, from its waveforms and netlist."""
 from __future__ import annotations
 
 import math
@@ -31,13 +13,13 @@ from meas.waveform import WaveformError, first_crossing, read_wrdata, value_at
 
 VECTORS = ["en", "done", "c9", "c8", "c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0",
            "i_vdda", "vdda", "smp", "smpt", "act", "bias_ok", "top", "vcm", "vbh", "vbl",
-           "vh", "i_fe1"]
+           "vh", "i_fe"]
 
 N_BITS = 10
 T_CLK = 500e-9
 CPB = 2
 T_SAMPLE_IN_BIT = 0.70e-6   # top plate read 50 ns before the strobe rises
-VALID_LSB = 4.0             # t_valid counts only a code this close to mu
+VALID_LSB = 1.0             # valid: within 1 LSB of floor(1024 mu) (R17)
 
 _trapezoid = getattr(np, "trapezoid", None) or getattr(np, "trapz")
 
@@ -138,8 +120,8 @@ def analyse(wave_path, run_text, cells_text, vdd, vddd):
     mu = cd.mu_of(vbh, vbl, alpha)
     fig["mu_1024"] = 1024 * mu
 
-    # front-end 8I current: 95 % of its value at the end
-    i_fe = np.abs(w["i_fe1"])
+    # front end's supply current (I + 8I, both copies of vbp): 95 % of its value at done
+    i_fe = np.abs(w["i_fe"])
     t_end = t_done if t_done is not None else t[-1]
     i_final = value_at(t, i_fe, t_end)
     t95 = first_crossing(t, i_fe, 0.95 * i_final, after=t_en)
@@ -157,6 +139,7 @@ def analyse(wave_path, run_text, cells_text, vdd, vddd):
     fig["vcm_err_uv"] = abs(value_at(t, w["vcm"], t_smpt_fall) - value_at(t, w["vcm"], t_done)) * 1e6
     ideal = cd.ideal_code(mu)
     fig["abs_err_lsb"] = abs(code - 1024 * mu)
+    fig["floor_err_lsb"] = code - ideal
 
     # V_LSB from the ten trials: top - vh = V_LSB * (D_k - x) before each strobe
     dk = np.array(trial_codes(code), dtype=float)

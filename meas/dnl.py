@@ -1,7 +1,4 @@
-"""DNL and INL from a slow ramp: code widths from a histogram, DNL = width/mean - 1.
-
-The first and last codes of a ramp are open-ended and are left out of the widths.
-"""
+"""DNL and INL from a slow ramp: code widths from a histogram."""
 from __future__ import annotations
 
 import numpy as np

@@ -1,8 +1,4 @@
-"""Two-point trim: temperature = gain * code + offset, fitted at two temperatures.
-
-The trim words are fitted from the codes at 27 and 85 C (specification) and applied
-outside the IP; the error is the trimmed temperature minus the true one.
-"""
+"""Two-point trim: temperature = gain * code + offset, fitted at two temperatures."""
 from __future__ import annotations
 
 

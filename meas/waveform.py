@@ -1,11 +1,4 @@
-"""Readers of ngspice output files.
-
-read_wrdata: the text that ngspice's `wrdata` writes (a time column and a value column for
-each vector, repeated). read_raw_ascii: an ngspice raw file written with
-`set filetype=ascii`. Both refuse a file that is cut short: a raw file must hold as many
-points as its header declares, and a wrdata file must have whole rows with equal column
-counts and rising time. A reader that cannot be sure of a file raises WaveformError.
-"""
+"""Readers of ngspice output files that refuse a file cut short."""
 from __future__ import annotations
 
 import numpy as np

@@ -1,9 +1,4 @@
-"""Worst-of picker: the entry farthest on the wrong side of a limit.
-
-Each entry is (label, value). With max_limit the worst is the largest value, with
-min_limit the smallest; with both, the one with the least margin. Ties keep the label
-that sorts first, so the answer does not depend on the order of the entries.
-"""
+"""Worst-of picker: the entry farthest on the wrong side of a limit."""
 from __future__ import annotations
 
 import math

@@ -1,25 +1,4 @@
-// cictherm_sar: sequencer and successive-approximation register of the cictherm
-// temperature sensor.
-//
-// Sequence (architecture, "Sequence"): IDLE -> WAIT -> TRACK -> HOLD -> CONVERT -> DONE.
-//   - en low clears every flop asynchronously (power-down; a pulse shorter than a clock
-//     is still seen, review finding R5).
-//   - Before done, bias_ok low also clears the sequencer asynchronously and returns it to
-//     IDLE (R5); once done is set only en low clears code and done, so a brief bias_ok
-//     drop after the conversion cannot erase a result that the port table promises to
-//     hold (second review, case 3).
-//   - The release of the clear is synchronised by two flops.
-//   - TRACK: N_TRACK cycles with smpt = smp = 1 (top plate on vcm, B array on VBH) (R2).
-//   - smpt falls on the falling clock edge of the last TRACK cycle; smp falls and the
-//     MSB trial starts half a cycle later, on the next rising edge (HOLD, R3).
-//   - CONVERT: 10 bits MSB first, CPB cycles a bit. Each bit is set on a rising edge;
-//     prst (preamp outputs shorted) is high for its first half cycle, strb (latch
-//     strobe) for its last half cycle; cmp is registered on the rising edge that ends
-//     the bit. cmp = 1 means the top plate is above the held vcm: the trial bit is
-//     cleared.
-//   - DONE: done = 1 and code holds until en falls.
-// Half-cycle outputs are the XOR of a rising-edge and a falling-edge flop, of which only
-// one changes at a time, so they are free of glitches.
+// cictherm_sar: sequencer and successive-approximation register of cictherm
 module cictherm_sar #(
     parameter int N_BITS  = 10,
     parameter int N_WAIT  = 2,   // cycles after the synchroniser before tracking starts

@@ -1,9 +1,5 @@
-// cictherm_sar_cosim: wrapper of cictherm_sar for ngspice's d_cosim (Verilator, built by
-// ngspice's vlnggen). vlnggen reorders ports, so the wrapper has exactly one input vector
-// and one output vector. d_cosim maps the first node of an instance's list to a vector's
-// most significant bit, so the vectors below read in the order of the SPICE lists:
-//   [clk en bias_ok cmp]
-//   [act smpt smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 prst strb c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done]
+// cictherm_sar_cosim: cictherm_sar for d_cosim, one input and one output vector
+// (vlnggen reorders ports; vectors read in the order of the SPICE lists)
 module cictherm_sar_cosim (
     input  wire [3:0]  din,
     output wire [25:0] dout

@@ -1,8 +1,4 @@
-// reset_cictherm_sar: Icarus reset test of the SAR logic. Every flop starts unknown (X,
-// Icarus's own start state); the inputs are also unknown until the test drives en low.
-// After en has been low for a time shorter than a clock, with the clock running and
-// again with it stopped, every output must be 0 or 1. The test counts output bits that
-// are X or Z at each check and prints "unknown_outputs = N" (N = 0 to pass).
+// reset_cictherm_sar: Icarus reset test of the SAR logic
 `timescale 1ns / 1ps
 
 module reset_cictherm_sar;

@@ -1,17 +1,4 @@
-// tb_cictherm_sar: self-checking bench of the SAR logic around a behavioural model of
-// the analog. Run by Verilator (--binary --timing); prints "failures = N" as its last line.
-//
-// The analog model: the DAC's top plate sits at V_LSB * (D - 1024 mu) above the held vcm
-// for the applied trial code D, so the comparator, sampled when strb rises, gives
-// cmp = (D > 1024 mu). A correct search then ends on code = floor(1024 mu).
-// bias_ok is driven by the bench, as the bias replica would.
-//
-// Cases: random and edge mu values; an en pulse shorter than a clock; a bias_ok drop
-// mid-conversion; a bias_ok drop after done (code and done hold); a restart right after
-// en falls; a stopped clock. Monitors that run throughout: smp never rises before
-// bias_ok has been high for two rising clock edges; smpt falls at least 200 ns before
-// smp; prst and strb are half-cycle pulses in the first and last half of a bit; done
-// rises only after ten decisions and holds with the code until en falls; nothing is X.
+// tb_cictherm_sar: self-checking bench of the SAR logic around a model of the analog
 `timescale 1ns / 1ps
 
 module tb_cictherm_sar;

@@ -1,5 +1,4 @@
-"""Tests of the measurement code (specification: the ramp, the worst-of picker, the
-truncated waveform; review finding R7 and second-review case 2: the fractional code)."""
+"""Tests of the measurement code."""
 import math
 from pathlib import Path
 

@@ -1,10 +1,4 @@
-"""Writes the measurement-code test inputs in this folder (generated; rerun to renew).
-
-ramp_widened.codes: the codes of a slow synthetic ramp over a perfect 10-bit converter,
-    16 samples a code, except code 300, which is widened to 24 samples (DNL +0.5 LSB).
-wave_full.raw: an ngspice ASCII raw file of 50 points, whole.
-wave_truncated.raw: the same file cut short after 30 of its declared 50 points.
-"""
+"""Writes the measurement-code test inputs in this folder (generated; rerun to renew)."""
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent

@@ -1,0 +1,113 @@
+"""Post script of the fe and fe_block benches: slope and trimmed curvature for the array's alpha at the corner."""
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from meas import conv  # noqa: E402
+from meas.codes import mu_of  # noqa: E402
+
+CDAC = ROOT / "circuits" / "cictherm_cdac.spice"
+T_LO, T_A, T_B = -40.0, 27.0, 85.0   # range ends; trim points (specification)
+SLOPE_MIN = 1.25                     # rows fe_slope and slope
+DVBE_STEP_MAX = 0.3e-3               # dVbe moves by 0.19 mV/C; more marks a failed point
+
+
+def fail(msg):
+    print(f"fe_post: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_points(path):
+    """Columns of the deck's wrdata file by vector name, sorted from -40 to 85 C in 1 C steps."""
+    try:
+        lines = [ln.split() for ln in Path(path).read_text().splitlines() if ln.strip()]
+    except OSError as exc:
+        fail(f"cannot read {path}: {exc}")
+    if not lines or lines[0][0] != "temp-sweep":
+        fail(f"{path}: no temp-sweep header")
+    names = lines[0]
+    rows = []
+    for parts in lines[1:]:
+        if len(parts) != len(names):
+            fail(f"{path}: a row of {len(parts)} columns, {len(names)} named")
+        rows.append([float(x) for x in parts])
+    rows.sort()
+    cols = {n: [r[k] for r in rows] for k, n in enumerate(names)}
+    temps = [round(t, 6) for t in cols["temp-sweep"]]
+    if temps != [T_LO + k for k in range(126)]:
+        fail(f"{path}: expected 1 C steps from -40 to 85 C, found {len(temps)} points")
+    cols["temp"] = temps
+    return cols
+
+
+def check_smooth(temps, vbh, vbl):
+    """A failed operating point shows as a step in dVbe or a rise of VBH with temperature."""
+    dv = [h - l for h, l in zip(vbh, vbl)]
+    for k in range(1, len(temps)):
+        if not 0 < dv[k] - dv[k - 1] < DVBE_STEP_MAX or vbh[k] >= vbh[k - 1]:
+            fail(f"dVbe or VBH not smooth between {temps[k - 1]:g} and {temps[k]:g} C "
+                 f"(dVbe {dv[k - 1] * 1e3:.4f} to {dv[k] * 1e3:.4f} mV): a failed operating point")
+
+
+def figures(temps, vbh, vbl, alpha):
+    """Slope in codes/C over -40 to 85 C and worst error after the 27/85 C trim."""
+    mu = [mu_of(h, l, alpha) for h, l in zip(vbh, vbl)]
+    ia, ib = temps.index(T_A), temps.index(T_B)
+    slope = 1024 * (mu[ib] - mu[0]) / (T_B - T_LO)
+    gain = (T_B - T_A) / (mu[ib] - mu[ia])
+    curv = max(abs(T_A + (m - mu[ia]) * gain - t) for t, m in zip(temps, mu))
+    return mu, slope, curv
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", ""))
+    try:
+        run_text = (run_dir / "run.sp").read_text()
+        carea = conv.cap_area_at_corner(run_text)
+        alpha = conv.dac_alpha(CDAC.read_text(), carea)
+        t_corner = conv.env_float("SIGNOFF_TEMP")
+    except (OSError, conv.ConvError) as exc:
+        fail(f"no alpha or temperature for this run: {exc}")
+    cols = read_points(run_dir / "fe_temp.txt")
+    temps, vbh, vbl = cols["temp"], cols["v(vbh)"], cols["v(vbl)"]
+    check_smooth(temps, vbh, vbl)
+    if t_corner not in temps:
+        fail(f"the corner's temperature {t_corner:g} C is not a sweep point")
+
+    # currents at the corner's temperature
+    k = temps.index(t_corner)
+    for name, col, scale in (("i_bias_ua", "i(vbias)", -1e6), ("i_fe_ua", "i(vfe)", -1e6),
+                             ("bias_ok_v", "v(bias_ok)", 1.0)):
+        if col in cols:
+            print(f"{name} = {scale * cols[col][k]:.5g}")
+    for t, tag in ((T_LO, "m40"), (T_A, "27"), (T_B, "85")):
+        j = temps.index(t)
+        print(f"vbh_{tag} = {vbh[j]:.6f}")
+        print(f"dvbe_{tag} = {vbh[j] - vbl[j]:.7f}")
+
+    mu, slope, curv = figures(temps, vbh, vbl, alpha)
+    print(f"alpha = {alpha:.5f}")
+    print(f"mu_m40 = {mu[0]:.6f}")
+    print(f"mu_85 = {mu[-1]:.6f}")
+    print(f"codes_per_c = {slope:.5f}")
+    print(f"curv_c = {curv:.5f}")
+
+    # alpha search, 6.00 to 11.00 in 0.01 steps
+    best = None
+    for n in range(501):
+        a = 6.0 + 0.01 * n
+        _, s, c = figures(temps, vbh, vbl, a)
+        key = (s < SLOPE_MIN, c)
+        if best is None or key < best[0]:
+            best = (key, a, s, c)
+    (short, _), a, s, c = best
+    print(f"alpha_best = {a:.2f}")
+    print(f"codes_per_c_best = {s:.5f}")
+    print(f"curv_c_best = {c:.5f}")
+    print(f"alpha_best_meets_slope = {0 if short else 1}")
+
+
+if __name__ == "__main__":
+    main()

@@ -188,3 +188,97 @@ d2d38b2, 2026-12-25):
   operating point, after gmin and source stepping failed; tt and ff_hot converge by gmin
   stepping. The bench's figures at ss_cold are taken from that point (cdac_settle 585 ns,
   break-before-make 0.575 ns).
+
+## Front end drawn (cictherm_fe), 2026-12-25
+
+Runs: `signoff run signoff/cictherm_fe.toml`, `signoff sim signoff/cictherm.toml fe
+--corner tt,ss_cold,ff_hot`, `signoff sim signoff/crossings/cictherm_crossings.toml fe`.
+
+- **The first DRC of the drawn front end failed three rules.** M2.d: 0.3 um Metal2 pads at
+  the n-tap stacks (now 0.4 um); V1.c1: vias at the npn array's ends on the ring's outer
+  edge (now on the bar's centre); 1,360 off-grid contacts from a ring pitch computed by
+  division (every shape now snapped to the 5 nm grid). DRC then clean.
+- **A bogus front end at the sf_cold crossing: curvature 24.6 C, slope 1.05.** Cause: the
+  first operating point at -40 C failed (gmin and source stepping) and the sweep's first
+  point kept a wrong VBL (0.7116 V against 0.7190 V). Fix: the fe bench sweeps from hot to
+  cold in one DC sweep, and its post script refuses a VBH or dVbe that is not smooth;
+  sf_cold then gave 0.296 C.
+- **fe_curvature_mismatch at ss_cold was 1.26 C on the schematic** (the row judges tt,
+  where it was 1.07 C). Cause: alpha 8.0 sat 0.2 to 0.3 above the best alpha of the
+  10 x Nx = 1 front end (7.71 to 7.84 over the corners). Fix: the DAC regenerated with
+  --alpha 7.8 (array alpha 7.758 / 7.804 / 7.843 at bcs / typical / wcs).
+- **The old alpha search aimed at 1.31 codes/C**, which pushed the best alpha at ss_cold
+  to 8.17 with more curvature; it now aims at the slope row's 1.25.
+- **No npn dummies:** a zero-current dummy npn would risk the kit's self-heating stall at
+  zero current; instead each npn sits in its own abutted substrate ring at one pitch, all
+  R0, with mirrored Metal2 pads and equal Metal3 lines in every column.
+
+## Bias and start-up on the whole analog part (R12, R13, R15), 2026-12-25
+
+Runs: `signoff sim signoff/cictherm.toml startup --corner tt,ss_cold,ff_hot --at
+vdd=1.14,1.26`, the same with `--samples 10` at ff_hot, 1.14 V, and the crossings.
+
+- **bias_ok rose before the front end once vbp carried all its loads** (lead B -0.61 us at
+  tt, -0.83 us at ss_cold). Cause: the strong injector (2u/0.13u) drove ng ahead of vbp,
+  which now carries about 4.5 pF; the front-end current overshot to 1.35x (1.7x at ss,
+  -40 C) and took about 2 us to decay, and the replica saw enough current during the
+  overshoot. Fix: a weaker injector (2u/0.5u) and the clamp below.
+- **Injecting into VSS through a separate kill node** pulled vbp to 0.27 V in 100 ns and
+  overshot 6.8x: dropped.
+- **A weak injector (0.5u/20u) was slow and scattered:** t_bias 4.8 us at ff_hot, lead
+  sigma 0.32 us (lowest sample 0.41 us). Cause: the core closed on its current with about
+  0.6 us (vbp's pole at 295 kHz with P1 at 1 uA). Fix: P1 a full unit at 2 uA (pole at
+  523 kHz): t_bias 3.26 us, sigma 0.21 us.
+- **Overshoot when cold with a high supply** (fs_cold, 1.26 V, case B: 1.34x, lead
+  0.73 us). Cause: su pulled up to VDDA, so the injector's drive grew with the supply.
+  Fix: su clamped at two NMOS Vgs; the overshoot is then within 0.4 %.
+- **The new injector leaked 25 nA at ff, 85 C.** Fix: a short series switch (XSWI);
+  6.6 to 7.6 nA for the bias in power-down.
+- **'timestep too small' in the drawn front end's npn** at ss_cold, 1.26 V, case B, and
+  in 2 of 10 samples, with a 50 ns maximum step. Fix: 20 ns, which keeps the leads within
+  1 ns of a 10 ns run.
+- The cost of the fix: bias_ok rises 3.6 to 4.5 us after en (about 2 us before), and the
+  bias draws 5.5 uA at tt (4.5 uA before; budget 6 uA).
+
+## en tied high on a supply ramp (R18), 2026-12-25
+
+Run: `make ramp` (`signoff sim signoff/crossings/cictherm_crossings.toml ramp --corner tt`,
+16 CPU-minutes), the whole circuit with the extracted front end, the DAC at alpha 7.8 and
+the bias of this issue; VDDA and en ramp together from 0 to 1.2 V in 200 us.
+- **The conversion of that enable runs below the supply range.** bias_ok rose at
+  156.4 us with VDDA at 0.94 V, tracking began at 0.95 V and done rose at 172.8 us with
+  VDDA at 1.04 V, below the 1.14 V floor. The code held was 396 for 1024 mu = 397.7 at
+  the hold (fractional code 396.9): one LSB under floor(1024 mu), while vcm followed the
+  rising supply by 57.6 mV during the conversion. Cause: bias_ok tells only that the
+  bias and the front end are up, which they are from about 0.9 V, and the one conversion
+  of an enable runs as soon as they are. Fix: none in the circuit; the README (and the
+  datasheet to come) state that en must rise only once VDDA is inside its range, as the
+  radio's power sequencing does. A conversion started with VDDA inside 1.14 to 1.26 V is
+  what the rows judge.
+
+## vcm buffer and comparator (R10, R11, R13), 2026-12-25
+
+Runs: `signoff sim signoff/cictherm.toml vcmstab|comp|noise|conv --corner tt,ss_cold,ff_hot`
+(comp with `--at vdd=1.14,1.26`, vcmstab with `--samples 30`), and the crossings.
+
+- **Shortening I_u R1 by 15 % did not clear R11:** the pair kept 3.91 kT/q at ff_hot,
+  1.14 V. Cause: the pair's output level is PTAT and high when hot (0.48 V). Fix: R1 of
+  260 um (I_u R1 22 % shorter, 0.27 V at tt): 4.67 kT/q there.
+- **vcm settled slowly in TRACK with a crossed ratio of 1/2:** it still moved 2.7 mV in
+  the last 0.5 us of TRACK at ss, -40 C, 1.26 V. Cause: less loop gain and a higher vcm.
+  Fix: Ra, Rb 200 um (more boost of the output devices) and 3 pF on vcm; the drift is now
+  -60 to -100 uV, and vcm_err_uv in whole conversions at ss_cold fell to 41 to 56 uV.
+- **One mismatch sample of 30 kept only 45.9 degrees at ss_cold with the ratio at 1/2.**
+  Fix: crossed ratio 2/5 (diode 5 fingers, crossed 2); that sample now has 60.6 degrees.
+- **The SR latch went metastable at the comp bench's operating point** (1 of 19 samples)
+  because gmin stepping drops the nodeset. Fix: a 1 kohm keeper on qb at time 0 only.
+  The re-solved idle operating point also failed: fixed by `reset` and 10 Mohm DC paths
+  on the held nodes (bench only).
+- **The bias's replica npn stopped the comp bench's transient when cold** ('timestep too
+  small' at 10.06 us, xb.xqr, ss_cold 1.14 V; also fs_cold 1.26 V). Fix: abstol 1e-13 and
+  chgtol 1e-16 in the comp deck (a 0.4 ns maximum step also passed); both cases then
+  complete. The comp bench's first operating point at the ss_bcs crossing, 1.26 V, still
+  fails (doc/crossings.md).
+- **The comparator's offset is 374 uV sigma** (26 samples at tt, preamp 266 uV, latch
+  through the gain 255 uV): 2.4 C at the top plate, against the stretch bound of 1 C. It
+  is a constant that the trim's offset removes; the model of the next issue takes it.
