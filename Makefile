@@ -95,7 +95,7 @@ test: setup all pytest
 demo: setup all
 	$(PYTHON) benches/demo.py
 
-# ---- outside CI: each block's shortest bench at the crossings (doc/crossings.md) ----
+# ---- outside CI: each block's shortest bench at the crossings (cictherm crossings, in doc/) ----
 XCONFIG  := signoff/crossings/cictherm_crossings.toml
 XCORNERS := ss_cold,ss_cold_hi,ff_hot,ff_hot_lo,sf_cold,sf_hot,fs_cold,fs_hot,ff_wcs,ss_bcs
 XBENCHES := startup fe cdac vcmstab comp

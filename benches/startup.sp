@@ -16,7 +16,7 @@ Xfe VDDF 0 vbp vbh vbl cictherm_fe
 Xvcm VDDA 0 en vbp vbn vcm cictherm_vcm
 Xdac VDDA 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbh vbl vcm top cictherm_cdac
 Xcmp VDDA 0 en vbp vbn 0 top vcm 0 0 cmp cictherm_comp
-* cictherm_ana's wire loads between blocks (estimates, doc/floorplan.md)
+* cictherm_ana's wire loads between blocks (estimates, the floor plan in doc/)
 Cwvbp vbp 0 50f
 Cwvbn vbn 0 40f
 Cwvbh vbh 0 35f

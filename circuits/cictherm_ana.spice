@@ -12,7 +12,7 @@ Xvcm VDDA VSS en vbp vbn vcm cictherm_vcm
 Xdac VDDA VSS smpt smp act b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vbh vbl vcm top cictherm_cdac
 * held vcm, preamp, StrongARM
 Xcmp VDDA VSS en vbp vbn smpt top vcm prst strb cmp cictherm_comp
-* wire loads between blocks: ESTIMATES from the floor plan (doc/floorplan.md),
+* wire loads between blocks: ESTIMATES from the floor plan in doc/,
 * 0.1 fF/um of Metal2 or Metal3 to VSS, until the whole macro is drawn
 * vbp: bias to fe, vcm, comp tail, 500 um
 Cwvbp vbp VSS 50f

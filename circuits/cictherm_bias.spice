@@ -124,7 +124,7 @@ XNRP2 bias_ok dlyb nrm VDDA sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2
 XNRN1 bias_ok enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNRN2 bias_ok dlyb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* ---- wire loads inside the block: ESTIMATES (80 x 60 um, doc/floorplan.md),
+* ---- wire loads inside the block: ESTIMATES (80 x 60 um, the floor plan in doc/),
 * 0.1 fF/um of Metal2 or Metal3 to VSS, until the block is drawn; the runs between
 * blocks are in cictherm_ana
 * ng: M1, M2 and NT interleaved in one array, 200 um

@@ -4,7 +4,7 @@ Design review of cictherm
 Every finding of the reviews of the plan (R1 to R8, design review of the architecture
 plan), of the first cut (R9 to R19) and the second review's three cases, each with its
 failing case, severity, fix, the test or run that covers it and where it stands. Where
-it stands is the CI run of commit CIRUN unless the row names another run; its figures
+it stands is the CI run of commit cefac7b (`.ci/run` on a clean clone, 2026-12-25) unless the row names another run; its figures
 are in the README. The second review's cases are described below the table.
 
 .. list-table::
@@ -113,7 +113,7 @@ are in the README. The second review's cases are described below the table.
      - Only the front end and the DAC carried wire loads
      - medium
      - the specification simulates schematics with estimated wire loads
-     - estimates inside bias, vcm and comp, and on every net between blocks from the floor plan (doc/floorplan.md); none on the drawn front end, which is extracted
+     - estimates inside bias, vcm and comp, and on every net between blocks from the floor plan (cictherm floor plan); none on the drawn front end, which is extracted
      - every whole-circuit bench
      - fixed, as estimates
    * - R15

@@ -7,10 +7,10 @@ mu = alpha*dVbe / (Vbe + alpha*dVbe) in its own capacitor DAC, so there is no ba
 separate reference; a two-point trim (27 and 85 C, applied outside the IP) holds the
 error within 2 C.
 
-This is a first cut: every analog block is designed as transistors and the whole
-circuit converts, with the logic running inside ngspice. The model, the stdcell flow,
-the front-end layout, the trim logic and the datasheet are still to come; they are listed
-in `signoff/pending`, which CI prints.
+Every analog block is designed as transistors and the whole circuit converts at every
+corner, with the logic running inside ngspice and the front end drawn, extracted and put
+back into every whole-circuit run. The model, the stdcell flow, the trim logic and the
+datasheet are still to come; they are listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -19,7 +19,7 @@ in `signoff/pending`, which CI prints.
                   │                                             clk 2 MHz ──┐ │
  ┌────────────────▼─┐ vbp  ┌────────────────┐ vbh,vbl ┌──────────────────┐  │ │
  │ cictherm_bias    ├──┬──►│ cictherm_fe    ├────────►│ cictherm_cdac    │  │ │
- │ delta-Vgs PTAT   │  │   │ npn13G2 Nx=10  │   vcm   │ A + B arrays,    │  │ │
+ │ delta-Vgs PTAT   │  │   │ 10 + 10 npn13G2│   vcm   │ A + B arrays,    │  │ │
  │ core on rppd,    │  │   │ at I and 8I    │ ┌──────►│ switches, drivers│  │ │
  │ start-up, bias_ok│  │   └────────────────┘ │       └────────┬─────────┘  │ │
  └────────┬─────────┘  │ vbp,vbn ┌────────────┴──┐       top   ▼            │ │
@@ -42,53 +42,71 @@ in `signoff/pending`, which CI prints.
 | clk | in | 2 MHz |
 | code[9:0], done | out | code = floor(1024 mu); done rises once per enable and holds, with the code, until en falls |
 
+en must rise only once VDDA is inside 1.14 to 1.26 V. With en tied high on a rising
+supply, the one conversion of that enable runs as soon as the bias is up, near 0.94 V,
+and done holds its code (a run on a 200 us ramp: the design notes, section en tied
+high on a supply ramp).
+
 ## Results
 
-Figures from the CI run of commit 2c1c30c (`.ci/run` on a clean clone, 2026-12-25,
-`signoff run signoff/cictherm.toml`, verdict SIGNOFF OPEN), on the schematic with the front
-end's wire loads estimated. Corners: tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ff_hot
-(1.26 V, 85 C); conversion rows also at -40, 27 and 85 C at each corner. The worst value
-over the corners is shown.
+Figures from the CI run of commit cefac7b (`.ci/run` on a clean clone with an empty
+HOME, 2026-12-25: rc 0, 24 min 55 s on 8 cores, 170.1 core-minutes of CPU), with
+`signoff run signoff/cictherm.toml` ending SIGNOFF OPEN (all that is open is on the
+pending list) and `signoff run signoff/cictherm_fe.toml` ending SIGNOFF PASS. Whole-circuit
+rows simulate the extracted front end and the other blocks as schematics with estimated
+wire loads (cictherm floor plan); block rows say which. Corners: tt (1.2 V, 27 C), ss_cold
+(1.14 V, -40 C), ff_hot (1.26 V, 85 C); conversion rows also at -40, 27 and 85 C at each
+corner, comparator and start-up rows at 1.14 and 1.26 V at each corner. The worst value
+is shown.
 
 | row (specification) | limit | figure | where it stands |
 |---|---|---|---|
-| t_valid, enable to valid code | at most 30 us | 19.25 us (ss_cold, 85 C) | met |
-| no_early_sample, sampling after the front end is at 95 % | at least 0 us | 2.87 us (ff_hot, -40 C) | met |
-| i_conv, analog current from en to done | at most 60 uA at tt, 27 C | 50.1 uA | met |
-| i_pd, power-down current | at most 150 nA at ff_hot | 46.3 nA | met |
-| repeatability (estimate from .noise and kT/C) | at most 0.25 C rms | 0.241 C rms (ff_hot) | met; an estimate, 4 % below the limit |
-| startup, en to bias | at most 30 us | 1.36 us (ss_cold) | met |
-| slope | at least 1.25 codes/C | 1.307 codes/C (ss_cold) | met |
-| trim_error_transistor, after the 27/85 C trim on fractional codes | at most 2.0 C at tt | 0.38 C (at -40 C) | met |
+| t_valid, enable to valid code (extracted front end, transistors) | at most 30 us | 20.75 us (ss_cold) | met |
+| no_early_sample, sampling after the front end is at 95 % | at least 0 us | 3.13 us (ff_hot, 85 C) | met |
+| i_conv, analog current from en to done (transistors) | at most 60 uA at tt, 27 C | 49.9 uA | met |
+| i_pd, power-down current (transistors) | at most 150 nA at ff_hot | 44.2 nA | met |
+| repeatability (estimate from .noise and kT/C) | at most 0.25 C rms | 0.240 C rms (ff_hot) | met; an estimate, 4 % below the limit |
+| startup, en to bias (whole analog part) | at most 30 us | 2.63 us (ff_hot) | met |
+| vcm_stability, vcm loop's phase margin | at least 45 deg | 68.0 deg (ff_hot, idle load) | met |
+| slope (transistors) | at least 1.25 codes/C | 1.298 codes/C (ss_cold) | met |
+| trim_error_transistor, after the 27/85 C trim on fractional codes | at most 2.0 C at tt | 0.022 C (at 0 C) | met |
 | logic_bench | 0 failures | 0 of 220 cases | met |
 | reset_test | 0 unknown outputs | 0 | met |
-| monotonic, dnl, trim_error, model_match, model_match_temps | | | not built: the model (pending) |
+| monotonic, dnl, trim_error, model_match, model_match_temps; stretch trim_error_1c, raw_error | | | not built: the model (pending) |
 | flow_routing, flow_setup, flow_hold | | | not built: the stdcell flow (pending) |
 
-One conversion at tt, 27 C: code 403 for 1024 mu = 403.4 from the run's own VBH and VBL
-(fractional code 0.16 LSB from it), t_valid 17.75 us, 50.1 uA. Codes at -40 / 27 / 85 C:
-315 / 403 / 479 (tt), 315 / 402 / 478 (ss_cold), 314 / 403 / 479 (ff_hot).
+Codes at -40 / 27 / 85 C (1024 mu from the run's own VBH and VBL at the hold): 309 / 397 /
+473 at tt (309.5 / 397.2 / 473.0), 309 / 396 / 471 at ss_cold (309.6 / 396.6 / 471.8),
+308 / 396 / 473 at ff_hot (308.9 / 396.7 / 472.9). `make demo` on the tree of that commit (2026-12-25):
+code 397 at tt, 27 C, t_valid 20.25 us, 49.9 uA.
 
-The project's own rows, which carry the design review's tests, from the same run:
+The project's own rows, which carry the design review's tests (Design review of cictherm),
+from the same run:
 
 | row (project) | bound | figure | where it stands |
 |---|---|---|---|
 | conv_hold, top plate open before the bottom plates move | at least 200 ns | 250 ns | met |
-| supply_step, -10 mV of VDDA during CONVERT | at most 1 LSB | 0.27 LSB (ff_hot) | met |
+| supply_step, -10 mV of VDDA during CONVERT | at most 1 LSB | 0.22 LSB (ss_cold) | met |
 | supply_step_timing, the step fell inside CONVERT | 1 | 1 | met |
-| comp_gain | 12 to 15 | 13.78 to 13.84 | met |
-| comp_vds, smallest preamp Vds at +-25 mV | at least 4 kT/q | 5.23 kT/q (ff_hot) | met |
+| comp_gain, both supply ends | 12 to 15 | 13.65 to 14.01 | met |
+| comp_vds, smallest preamp \|Vds\| at +-25 mV, both supply ends | at least 4 kT/q | 4.67 kT/q (ff_hot, 1.14 V) | met |
 | comp_decision, +-60 uV after a large opposite overdrive | 1 | 1 | met |
-| comp_ref_step, threshold shift for -10 mV of VDDA in the hold | within +-12 uV | -1.27 uV (tt) | met |
-| cdac_settle | at most 700 ns | 585 ns (ss_cold) | met |
+| comp_ref_step, threshold shift for -10 mV of VDDA in the hold | within +-12 uV | -1.64 uV (ff_hot, 1.26 V) | met |
+| comp_offset (stretch), comparator offset with mismatch, sigma of 10 samples at tt | at most 157 uV (1 C) | 477 uV | missed, printed; a constant that the trim's offset removes |
+| vcm_stability_mismatch, 30 samples at ss_cold | at least 45 deg | 60.6 deg | met |
+| pd_leakage, power-down current at every corner, -40 and 85 C | at most 150 nA | 44.2 nA (ff_hot, 85 C) | met |
+| cdac_settle | at most 700 ns | 571 ns (ss_cold) | met |
 | cdac_break_before_make | at least 0 ns | 0.40 ns (ff_hot) | met |
-| fe_slope, from VBH and VBL for the DAC's alpha | at least 1.25 codes/C | 1.304 codes/C (ss_cold) | met |
-| fe_curvature, after a two-point trim | at most 0.5 C | 0.41 C (ss_cold) | met |
-| startup_bias_ok_after_bias_a / _b | at least 0 us | 0.79 / 0.96 us (ff_hot) | met |
+| fe_slope, from VBH and VBL for the array's alpha | at least 1.25 codes/C | 1.298 codes/C (ss_cold) | met |
+| fe_curvature, after a two-point trim | at most 0.5 C | 0.19 C (ss_cold) | met |
+| fe_curvature_mismatch, 30 samples at tt, 3 sigma | at most 1.2 C | 0.65 C | met |
+| startup_bias_ok_after_bias_a / _b, both supply ends | at least 0 us | 0.98 / 0.98 us (ff_hot, 1.14 V) | met |
+| startup_bias_lead_mismatch, 10 samples at ff_hot, 1.14 V | at least 0 us | 0.66 us | met |
+| fe_block_slope (cictherm_fe.toml), the extracted front end alone | at least 1.25 codes/C | 1.292 codes/C (ss_cold) | met; DRC clean, LVS match, 31816 um^2 |
 
-Planted faults: a power-down slip in the vcm buffer (caught by i_pd: 6244 nA) and tracking
-that does not wait for bias_ok (caught by logic_bench: 216 failures). Everything not yet
-met or built is in `signoff/pending`.
+Planted faults, each caught in that run: a power-down slip in the vcm buffer (row i_pd:
+7836 nA), tracking that does not wait for bias_ok (row logic_bench: 216 failures), and the
+vbh label placed on vbl in the layout script (LVS of cictherm_fe: vbh and vbl shorted). The crossings outside CI are in the document cictherm crossings.
 
 ## The two commands
 
@@ -97,7 +115,9 @@ met or built is in `signoff/pending`.
 
 Both install the Python packages that the project imports (`requirements.txt`) and build
 what they need from source (the d_cosim library of the logic through ngspice's
-`vlnggen`, the logic benches, a check of the generated DAC netlist).
+`vlnggen`, the logic benches, a check of the generated DAC netlist, the front end's GDS
+from its layout script). Outside CI, `make crossings` runs each block's shortest bench at
+the crossings (document: cictherm crossings), and `make ramp` the supply-ramp run.
 
 ## Tools the project needs
 
@@ -108,6 +128,7 @@ what they need from source (the d_cosim library of the logic through ngspice's
   Python 3 with numpy, scipy and pytest, GNU make. `.ci/run` installs the Debian packages
   of those that are missing from PATH (Debian 13 has ngspice 44.2, Verilator 5.032 and
   Icarus 12; the figures above were made with ngspice 45, Verilator 5.046 and Icarus 13).
+- KLayout's Python module (`klayout`, from PyPI, or `$PYTHON_EXE`) for the layout script.
 - The IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
 
 ## Where things are
@@ -115,7 +136,9 @@ what they need from source (the d_cosim library of the logic through ngspice's
 `circuits/` one block a SPICE file (the DAC is generated by `circuits/gen_cdac.py`) ·
 `rtl/` the SAR logic and its d_cosim wrapper · `tb/` the logic bench and the reset test ·
 `benches/` ngspice decks and command benches · `meas/` measurement code ·
-`signoff/` the sign-off configuration, the locked limits' copy and `pending` ·
+`signoff/` the sign-off configurations (`cictherm.toml`, kind models; `cictherm_fe.toml`,
+kind analog, the drawn front end), the locked limits' copy and `pending` ·
+`layout/` the front end's klayout.db script · `signoff/crossings/` the runs outside CI ·
 `tests/` pytest, `cases/` (inputs the project writes), `faults/` (planted bugs) ·
-`docs/` review table, design notes · `doc/` the design review of the second review's
-cases.
+`doc/` the design review table, design notes, benches, crossings, floor plan, logic, and
+the front end's layout picture.

@@ -43,7 +43,7 @@ least 1.298 codes/C (the same VBH, VBL, evaluated at the regenerated array's alp
 | ss_bcs | 1.3199 | 0.178 |
 
 The first run at sf_cold gave 24.6 C of curvature from a failed first operating point
-(doc/design-notes.md, section Front end drawn); the bench now sweeps in one DC run from
+(design notes, section Front end drawn); the bench now sweeps in one DC run from
 hot to cold and refuses data that is not smooth.
 
 ## Bias and start-up (startup)

@@ -278,7 +278,26 @@ Runs: `signoff sim signoff/cictherm.toml vcmstab|comp|noise|conv --corner tt,ss_
   small' at 10.06 us, xb.xqr, ss_cold 1.14 V; also fs_cold 1.26 V). Fix: abstol 1e-13 and
   chgtol 1e-16 in the comp deck (a 0.4 ns maximum step also passed); both cases then
   complete. The comp bench's first operating point at the ss_bcs crossing, 1.26 V, still
-  fails (doc/crossings.md).
+  fails (cictherm crossings, section Comparator).
 - **The comparator's offset is 374 uV sigma** (26 samples at tt, preamp 266 uV, latch
   through the gain 255 uV): 2.4 C at the top plate, against the stretch bound of 1 C. It
   is a constant that the trim's offset removes; the model of the next issue takes it.
+
+## Whole circuit and CI, 2026-12-25
+
+- **supply_step_timing missed at tt and ss_cold** (`make test` in the work tree before
+  commit cefac7b): the -10 mV step 10 us after en now fell before CONVERT, which starts
+  9.25 to 10.75 us after en since bias_ok rises later (section Bias and start-up). Fix:
+  the step comes 14 us after en, and the step bench reads its window from the conversion
+  deck instead of a copy of it; 1 at every corner in the CI run of cefac7b.
+- **CI took 196 core-minutes in that run** (27 min on 8 cores, with a crossings run of the
+  cdac beside it), against the 200 allowed. Cause: every conversion simulated 31.5 us at
+  1 ns steps, conv_hold ran its own conversions at the corners' temperatures, and the
+  offset row ran the whole comparator bench 15 times. Fix: the conversion deck stops
+  0.5 us after done, conv_hold shares the conversions of the other conv rows, and the
+  offset row takes 10 samples: 170.1 core-minutes and 24 min 55 s in the CI run of
+  cefac7b.
+- **Simulator notes left in that run:** the sign-off notes that an operating point of the
+  comp bench and of the cdac bench converged only through ngspice's transient fallback;
+  every figure of both benches is measured after their transients, and the rows hold at
+  every corner and supply end.
