@@ -297,6 +297,14 @@ Runs: `signoff sim signoff/cictherm.toml vcmstab|comp|noise|conv --corner tt,ss_
   0.5 us after done, conv_hold shares the conversions of the other conv rows, and the
   offset row takes 10 samples: 170.1 core-minutes and 24 min 55 s in the CI run of
   cefac7b.
+- **Stand-in B units kept the alpha-8.0 side after the DAC was regenerated at 7.8:** the
+  noise, vcmstab and cdac benches write the B unit's sides (3.32 um) in the deck. Found
+  when the change was read, before any sign-off run; the sides are now 3.275 x 3.28 um.
+  They still follow the generator by hand.
+- **`make demo` read a truncated summary line:** it parsed the one-line summary that
+  `signoff sim` prints, which now ends in 'and N more', and the fe bench no longer prints
+  VBL. Fix: it reads the run folder's post.log, at 27 C only, and forms mu from VBH and
+  dVbe; code 397, 20.25 us, 49.9 uA on the tree of cefac7b.
 - **Simulator notes left in that run:** the sign-off notes that an operating point of the
   comp bench and of the cdac bench converged only through ngspice's transient fallback;
   every figure of both benches is measured after their transients, and the rows hold at
