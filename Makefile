@@ -11,6 +11,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 COSIM_SO := $(BUILD)/cosim/cictherm_sar_cosim.so
 LOGIC_TB := $(BUILD)/tb/logic/tb
+TRIM_TB  := $(BUILD)/tb/trim/tb
+TRIM_RTL := rtl/cictherm_trim.sv
 RESET_TB := $(BUILD)/tb/reset.vvp
 
 .PHONY: setup tools all cosim logic reset cdac-check logic-run reset-run pytest signoff pending test demo crossings ramp clean
@@ -33,10 +35,11 @@ $(BUILD)/.setup: requirements.txt
 	touch $@
 
 tools:
-	@for t in $(NGSPICE) verilator iverilog vvp signoff; do \
+	@for t in $(NGSPICE) verilator iverilog vvp signoff openroad sta yosys; do \
 	  command -v $$t >/dev/null 2>&1 || { echo "missing tool: $$t (needed on PATH)"; exit 1; }; done
 	@test -f $(VLNGGEN) || { echo "missing ngspice's vlnggen script at $(VLNGGEN)"; exit 1; }
 	@test -d "$${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2" || { echo "missing the kit: no ihp-sg13g2 under PDK_ROOT=$$PDK_ROOT"; exit 1; }
+	@test -f "$${FLOW_HOME:?FLOW_HOME is not set}/platforms/ihp-sg13g2/config.mk" || { echo "missing the stock flow: no platform ihp-sg13g2 under FLOW_HOME=$$FLOW_HOME"; exit 1; }
 
 # ---- the logic inside ngspice: d_cosim library built by ngspice's vlnggen ----
 cosim: $(COSIM_SO)
@@ -47,21 +50,28 @@ $(COSIM_SO): rtl/cictherm_sar_cosim.v $(RTL)
 	test -f $@ || { tail -30 $(BUILD)/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
 # ---- logic benches ----
-logic: $(LOGIC_TB)
+logic: $(LOGIC_TB) $(TRIM_TB)
 $(LOGIC_TB): tb/tb_cictherm_sar.sv $(RTL)
 	mkdir -p $(BUILD)/tb
 	verilator --binary --timing -Wno-fatal -O1 --top-module tb_cictherm_sar \
 	  -Mdir $(BUILD)/tb/logic -o tb tb/tb_cictherm_sar.sv $(RTL) > $(BUILD)/tb/logic.build.log 2>&1 \
 	  || { tail -30 $(BUILD)/tb/logic.build.log; exit 1; }
+$(TRIM_TB): tb/tb_cictherm_trim.sv $(TRIM_RTL) $(RTL)
+	mkdir -p $(BUILD)/tb
+	verilator --binary --timing -Wno-fatal -O1 --top-module tb_cictherm_trim \
+	  -Mdir $(BUILD)/tb/trim -o tb tb/tb_cictherm_trim.sv $(TRIM_RTL) $(RTL) > $(BUILD)/tb/trim.build.log 2>&1 \
+	  || { tail -30 $(BUILD)/tb/trim.build.log; exit 1; }
 
 reset: $(RESET_TB)
-$(RESET_TB): tb/reset_cictherm_sar.sv $(RTL)
+$(RESET_TB): tb/reset_cictherm.sv $(RTL) $(TRIM_RTL)
 	mkdir -p $(BUILD)/tb
-	iverilog -g2012 -o $@ tb/reset_cictherm_sar.sv $(RTL)
+	iverilog -g2012 -o $@ tb/reset_cictherm.sv $(RTL) $(TRIM_RTL)
 
 # The sign-off's command benches: each prints its figure as its last line.
-logic-run: $(LOGIC_TB)
-	@$(LOGIC_TB) | grep -v '^- '
+# logic-run: both benches, one failures line (a bench that prints none counts one).
+logic-run: $(LOGIC_TB) $(TRIM_TB)
+	@{ $(LOGIC_TB); $(TRIM_TB); } | awk '/^- /{next} /^failures = /{n += $$3; seen++; next} {print} \
+	  END{if (seen != 2) {print "a logic bench printed no failures line"; n += 2 - seen} print "failures = " n}'
 
 reset-run: $(RESET_TB)
 	@vvp -n $(RESET_TB) | grep -v 'finish called'
@@ -107,6 +117,18 @@ crossings: all
 ramp: all
 	signoff sim signoff/crossings/cictherm_crossings.toml ramp --corner tt \
 	  --out $(BUILD)/ramp > $(BUILD)/ramp.log 2>&1; rc=$$?; grep -E '^ramp |^row ' $(BUILD)/ramp.log; exit $$rc
+
+# ---- the logic through the kit's stock OpenROAD flow (flow/, works in build/flow) ----
+.PHONY: flow flow-run
+FLOW_SRC := rtl/cictherm_logic.sv rtl/cictherm_sar.sv rtl/cictherm_trim.sv flow/config.mk \
+            flow/cictherm_logic.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/fill.tcl flow/run.sh
+flow: $(BUILD)/flow/flow.ok
+$(BUILD)/flow/flow.ok: $(FLOW_SRC)
+	flow/run.sh
+
+# the command bench 'flow': runs the flow if stale, then prints its figures
+flow-run: flow
+	@flow/report.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -16,19 +16,19 @@ Xc VDDA 0 en vbp vbn smpt top vcm prst strb cmp cictherm_comp
 XTs topi VDDA vcm 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Vd top topi DC 0 AC 1
 * the DAC's arrays while tracking: 1024 A units and the A dummy on VSS, 1024 B units and the
-* B dummy on VBH, as kit cap_cmim (m = 1025: one instance of each side, no mismatch here)
-XCta top 0 cap_cmim w=1.14u l=1.14u m=1025
-XCtb top vbh cap_cmim w=3.275u l=3.28u m=1025
+* B dummy on VBH, as kit cap_cmim (m = 1025; mm_ok = 0: stand-ins carry no mismatch)
+XCta top 0 cap_cmim w=1.14u l=1.14u m=1025 mm_ok=0
+XCtb top vbh cap_cmim w=3.275u l=3.28u m=1025 mm_ok=0
 * single units for this run's Cu, alpha = C_B unit / Cu and the StrongARM's p-node MIM
 Vcu cu 0 DC 0 AC 1
-XCu cu 0 cap_cmim w=1.14u l=1.14u
+XCu cu 0 cap_cmim w=1.14u l=1.14u mm_ok=0
 Vcb cb 0 DC 0 AC 1
-XCb cb 0 cap_cmim w=3.275u l=3.28u
+XCb cb 0 cap_cmim w=3.275u l=3.28u mm_ok=0
 Vcp cpn 0 DC 0 AC 1
-XCpm cpn 0 cap_cmim w=18u l=18u
+XCpm cpn 0 cap_cmim w=18u l=18u mm_ok=0
 * one of the ten hold-capacitor units of the comparator, for the hold's kT/C reference
 Vch chu 0 DC 0 AC 1
-XChu chu 0 cap_cmim w=36.5u l=36.5u
+XChu chu 0 cap_cmim w=36.5u l=36.5u mm_ok=0
 * A second bias and front end for source 3, the nodes at the decision, alone with their
 * loads there, as kit units at mu = 0.4 (code 410): VBH drives the set units of both
 * arrays (410 A + 410 B, mu C_T, 8 pF at the typical cap corner), VBL the cleared B units
@@ -37,9 +37,9 @@ XChu chu 0 cap_cmim w=36.5u l=36.5u
 * the typical cap corner) are set below from this run's Cu, alpha and C_top.
 Xb2 VDDA 0 en vbp2 vbn2 ok2 cictherm_bias
 Xfe2 VDDA 0 vbp2 vbh2 vbl2 cictherm_fe
-XCbh2a vbh2 0 cap_cmim w=1.14u l=1.14u m=410
-XCbh2b vbh2 0 cap_cmim w=3.275u l=3.28u m=410
-XCbl2 vbl2 0 cap_cmim w=3.275u l=3.28u m=614
+XCbh2a vbh2 0 cap_cmim w=1.14u l=1.14u m=410 mm_ok=0
+XCbh2b vbh2 0 cap_cmim w=3.275u l=3.28u m=410 mm_ok=0
+XCbl2 vbl2 0 cap_cmim w=3.275u l=3.28u m=614 mm_ok=0
 * dec = wh v(vbh2) + wl v(vbl2); the gains are placeholders until the control sets them
 Edh dec decm vbh2 0 0
 Edl decm 0 vbl2 0 0

@@ -64,9 +64,9 @@ are in the README. The second review's cases are described below the table.
      - Noiseless trim points are quantised and the trim magnifies it
      - high
      - up to 2.16 LSB = 1.6 C from integer codes
-     - fractional code from the final residue; V_LSB from the same run
-     - trim and slope benches; pytest of the formula
-     - met; row trim_error_transistor
+     - fractional code from the final residue; V_LSB from the same run; the model fits the mean of 16 conversions a point; trim words fitted to mean integer codes
+     - trim and slope benches; pytest of the formula; model bench (trim_error_c on means of 16)
+     - met; rows trim_error_transistor and trim_error
    * - R8
      - The noise budget holds at every corner
      - high
@@ -79,7 +79,7 @@ are in the README. The second review's cases are described below the table.
      - high
      - the kit draws npn area once per instance: trimmed curvature mean + 3 sigma 1.86 C at tt (30 seeds)
      - 10 x Nx = 1 a side, interleaved in common centroid in the drawn front end; alpha re-taken (7.8)
-     - row fe_curvature_mismatch (30 samples, 3 sigma, at most 1.2 C); fe_slope, slope
+     - row fe_curvature_mismatch (30 samples, 3 sigma, at most 1.2 C); fe_slope, slope; the model's trim_error takes each sample's VBH and VBL
      - met
    * - R10
      - The vcm buffer's stability was not shown; mismatch breaks it
@@ -127,8 +127,8 @@ are in the README. The second review's cases are described below the table.
      - The front-end rows used alpha 8.0, not the array's
      - low
      - 7.957 at bcs, 8.045 at wcs
-     - the fe bench reads alpha from the DAC netlist at its corner
-     - rows fe_slope, fe_curvature, fe_curvature_mismatch
+     - the fe bench reads alpha from the DAC netlist at its corner; the model builds its arrays unit by unit from the run's DAC netlist
+     - rows fe_slope, fe_curvature, fe_curvature_mismatch; model rows dnl_corners and model_match; fault cdac_unit_on_wrong_bit
      - fixed
    * - R17
      - A conversion counted as valid within 4 LSB of mu

@@ -1,6 +1,18 @@
 """Two-point trim: temperature = gain * code + offset, fitted at two temperatures."""
 from __future__ import annotations
 
+import math
+
+T_TRIM = (27.0, 85.0)  # trim temperatures, C
+CODE_BITS = 10
+GAIN_BITS, GAIN_FRAC = 16, 14  # unsigned, 2^-14 C a code
+OFFSET_BITS, OFFSET_FRAC = 16, 6  # signed, 2^-6 C
+TEMP_BITS, TEMP_FRAC = 12, 4  # signed, 2^-4 C
+
+
+class TrimWordError(ValueError):
+    """A trim word outside the range of its pins."""
+
 
 def fit(code_a, temp_a, code_b, temp_b):
     """Gain (C per code) and offset (C) of the line through two (code, temperature) points."""
@@ -9,6 +21,58 @@ def fit(code_a, temp_a, code_b, temp_b):
     gain = (temp_b - temp_a) / (code_b - code_a)
     offset = temp_a - gain * code_a
     return gain, offset
+
+
+def _half_up(x):
+    return math.floor(x + 0.5)
+
+
+def words(code_27, code_85):
+    """Gain and offset words of cictherm_trim for codes (fractional) at 27 and 85 C.
+
+    The offset is fitted with the gain word's own gain, through the middle of the two points.
+    """
+    t_a, t_b = T_TRIM
+    for name, c in (("code_27", code_27), ("code_85", code_85)):
+        if not 0.0 <= c <= 2 ** CODE_BITS - 1:
+            raise TrimWordError(f"{name} = {c} is outside the code range 0 to {2 ** CODE_BITS - 1}")
+    gain, _ = fit(code_27, t_a, code_85, t_b)
+    g_max = 2 ** GAIN_BITS - 1
+    g = _half_up(gain * 2 ** GAIN_FRAC)
+    if not 0 <= g <= g_max:
+        raise TrimWordError(
+            f"gain {gain:.6g} C a code (codes {code_27} at 27 C, {code_85} at 85 C) needs gain "
+            f"word {g}, outside 0 to {g_max} (0 to {g_max / 2 ** GAIN_FRAC:.5f} C a code)")
+    gq = g / 2 ** GAIN_FRAC
+    offset = (t_a + t_b) / 2 - gq * (code_27 + code_85) / 2
+    o_min, o_max = -(2 ** (OFFSET_BITS - 1)), 2 ** (OFFSET_BITS - 1) - 1
+    o = _half_up(offset * 2 ** OFFSET_FRAC)
+    if not o_min <= o <= o_max:
+        raise TrimWordError(
+            f"offset {offset:.6g} C needs offset word {o}, outside {o_min} to {o_max} "
+            f"({o_min / 2 ** OFFSET_FRAC:g} to {o_max / 2 ** OFFSET_FRAC:g} C)")
+    return g, o
+
+
+def apply(code, gain_word, offset_word):
+    """Temperature word of cictherm_trim (signed, 2^-4 C): rounded half up, saturated."""
+    limits = (("code", code, 0, 2 ** CODE_BITS - 1),
+              ("gain_word", gain_word, 0, 2 ** GAIN_BITS - 1),
+              ("offset_word", offset_word, -(2 ** (OFFSET_BITS - 1)), 2 ** (OFFSET_BITS - 1) - 1))
+    for name, v, lo, hi in limits:
+        if not isinstance(v, int) or isinstance(v, bool):
+            raise TypeError(f"{name} must be an integer, not {v!r}")
+        if not lo <= v <= hi:
+            raise TrimWordError(f"{name} = {v} is outside {lo} to {hi}")
+    shift = GAIN_FRAC - TEMP_FRAC
+    total = code * gain_word + (offset_word << (GAIN_FRAC - OFFSET_FRAC))  # 2^-14 C
+    t = (total + (1 << (shift - 1))) >> shift  # half up: >> floors
+    return min(max(t, -(2 ** (TEMP_BITS - 1))), 2 ** (TEMP_BITS - 1) - 1)
+
+
+def temp_c(temp_word):
+    """Temperature word to C."""
+    return temp_word / 2 ** TEMP_FRAC
 
 
 def trim_errors(temps, codes, t_a=27.0, t_b=85.0):

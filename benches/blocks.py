@@ -1,0 +1,110 @@
+"""Block simulations that give the model its parameters, at the run's corner and sample."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import convrun
+import fe_post
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def deck(name, temp=None):
+    """A bench deck behind the run's header and netlist, at the corner's or a given temperature."""
+    body = (ROOT / "benches" / name).read_text().split("\n", 1)[1]
+    head = [f"cictherm {name} for the model (benches/blocks.py)",
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}"]
+    if temp is not None:
+        head.append(f".temp {temp}")
+    return "\n".join(head) + "\n" + body
+
+
+def run(tag, name, temp=None):
+    """Run one deck in its own folder; its printed figures, or BlockError."""
+    d = Path(os.environ["SIGNOFF_DIR"]) / tag
+    d.mkdir(parents=True, exist_ok=True)
+    (d / ".spiceinit").write_text(convrun.spiceinit())
+    (d / "run.sp").write_text(deck(name, temp))
+    with open(d / "run.log", "w") as log:
+        rc = subprocess.call(["ngspice", "-b", "run.sp"], cwd=d, stdout=log,
+                             stderr=subprocess.STDOUT)
+    text = (d / "run.log").read_text()
+    bad = [ln for ln in text.splitlines() if ln.lower().lstrip().startswith("error")][:5]
+    if rc != 0 or bad:
+        raise BlockError(f"ngspice failed in {d} (exit {rc}): {bad}")
+    figs = {}
+    for ln in text.splitlines():
+        m = FIGURE.match(ln.strip())
+        if m:
+            try:
+                figs[m.group(1)] = float(m.group(2))
+            except ValueError as exc:
+                raise BlockError(f"{d}: unreadable figure line {ln!r}") from exc
+    return d, figs
+
+
+def need(figs, names, where):
+    missing = [n for n in names if n not in figs or not np.isfinite(figs[n])]
+    if missing:
+        raise BlockError(f"{where}: no {', '.join(missing)}")
+    return [figs[n] for n in names]
+
+
+def front_end():
+    """VBH and VBL from -40 to 85 C in 1 C steps (fe deck)."""
+    d, _ = run("fe", "fe.sp")
+    cols = fe_post.read_points(d / "fe_temp.txt")
+    fe_post.check_smooth(cols["temp"], cols["v(vbh)"], cols["v(vbl)"])
+    return (np.array(cols["temp"]), np.array(cols["v(vbh)"]), np.array(cols["v(vbl)"]))
+
+
+def top_wire_f():
+    """The top plate's wire load, an estimate in circuits/cictherm_ana.spice."""
+    m = re.search(r"^Cwtop\s+top\s+VSS\s+([0-9.]+)f\s*$",
+                  (ROOT / "circuits" / "cictherm_ana.spice").read_text(), re.M)
+    if not m:
+        raise BlockError("circuits/cictherm_ana.spice: no 'Cwtop top VSS <n>f' line")
+    return float(m.group(1)) * 1e-15
+
+
+def comparator(temp=None):
+    """Input offset (offset deck) and the noise bench's terms, in V and F."""
+    _, fo = run("offset", "offset.sp", temp)
+    offset_uv, nfail = need(fo, ["offset_uv", "offset_fail"], "offset deck")
+    if nfail != 0:
+        raise BlockError(f"offset deck: {nfail:g} failed checks")
+    _, fn = run("noise", "noise.sp", temp)
+    pre, latch, fe, other, ch_pf, ctop_pf, cu_ff, alpha = need(
+        fn, ["preamp_uv", "latch_uv", "fe_dec_uv", "vcm_bias_fe_uv", "c_hold_pf", "ctop_pf",
+             "cu_ff", "alpha"], "noise deck")
+    # top plate beyond the units: the noise deck's switch and preamp gate (its stand-in
+    # arrays, 1025 units a side, taken off) and the wire estimate of cictherm_ana
+    c_par = ctop_pf * 1e-12 - 1025 * cu_ff * 1e-15 * (1 + alpha) + top_wire_f()
+    return {
+        "vos_v": offset_uv * 1e-6,
+        # fresh at every decision: preamp, StrongARM, front-end nodes
+        "vn_v": 1e-6 * float(np.sqrt(pre ** 2 + latch ** 2 + fe ** 2)),
+        # frozen at the hold, beside the model's own kT/C: vcm, bias and front end
+        "vn_hold_v": other * 1e-6,
+        "c_hold_f": ch_pf * 1e-12,
+        "c_top_par_f": c_par,
+    }
+
+
+def dac(temp=None):
+    """cap_cmim area and edge capacitance and the settling time constant (settle deck)."""
+    _, f = run("settle", "settle.sp", temp)
+    cj, cjsw, tau_ns, nfail = need(f, ["cj_f_um2", "cjsw_f_um", "tau_ns", "settle_fail"],
+                                   "settle deck")
+    if nfail != 0:
+        raise BlockError(f"settle deck: {nfail:g} failed checks")
+    return {"cj_f_um2": cj, "cjsw_f_um": cjsw, "tau_s": tau_ns * 1e-9}

@@ -1,0 +1,106 @@
+"""Tests of the trim words and of the trim logic's arithmetic in Python."""
+import math
+import random
+
+import pytest
+
+from meas import trim
+
+G_LSB = 2.0 ** -14  # C a code
+O_LSB = 2.0 ** -6  # C
+
+
+def ref_temp(code, gain_word, offset_word):
+    """Real-valued gain*code + offset in 1/16 C, half up, saturated to 12 bits."""
+    x = gain_word * G_LSB * code + offset_word * O_LSB
+    return min(max(math.floor(16 * x + 0.5), -2048), 2047)
+
+
+def test_words_match_the_float_fit_within_their_resolution():
+    rng = random.Random(20261225)
+    for _ in range(500):
+        c27 = rng.uniform(250, 450)
+        c85 = c27 + rng.uniform(60, 150)
+        gain, offset = trim.fit(c27, 27.0, c85, 85.0)
+        g, o = trim.words(c27, c85)
+        assert abs(g * G_LSB - gain) <= G_LSB / 2
+        # the offset follows the rounded gain through the middle of the two points
+        mid = (c27 + c85) / 2
+        assert abs(o * O_LSB - offset) <= O_LSB / 2 + G_LSB / 2 * mid + 1e-12
+        # the trimmed line at the two trim codes
+        half = (c85 - c27) / 2
+        for c, t in ((c27, 27.0), (c85, 85.0)):
+            assert abs(g * G_LSB * c + o * O_LSB - t) <= O_LSB / 2 + G_LSB / 2 * half + 1e-12
+
+
+@pytest.mark.parametrize("c27, c85, what", [
+    (400.0, 410.0, "gain"),  # 5.8 C a code, above 4
+    (473.0, 397.2, "gain"),  # codes falling with temperature
+    (1000.0, 1023.0, "offset"),  # offset -2495 C, beyond -512
+    (-1.0, 400.0, "code_27"),
+    (400.0, 1024.5, "code_85"),
+])
+def test_words_out_of_range_fail_clearly(c27, c85, what):
+    with pytest.raises(trim.TrimWordError, match=what):
+        trim.words(c27, c85)
+
+
+def test_words_of_equal_codes_fail():
+    with pytest.raises(ValueError, match="equal"):
+        trim.words(400.0, 400.0)
+
+
+@pytest.mark.parametrize("code, gain_word, offset_word, temp_word", [
+    (0, 0, 0, 0),
+    (0, 0, 64, 16),  # 1 C
+    (1, 512, 0, 1),  # +0.5/16 C rounds up
+    (1, 512, -4, 0),  # -0.5/16 C rounds up to 0
+    (3, 512, -8, 0),  # -0.5 again, from 1.5 - 2
+    (1, 1536, -6, 0),  # 1.5 - 1.5
+    (2, 512, -10, -1),  # 1.0 - 2.5 = -1.5 rounds up to -1
+    (0, 0, 8189, 2047),  # 2047.25
+    (0, 0, 8190, 2047),  # 2047.5 rounds to 2048, saturates
+    (0, 0, -8192, -2048),
+    (0, 0, -8194, -2048),  # -2048.5 rounds up to -2048
+    (0, 0, -8195, -2048),  # -2048.75 saturates
+    (1023, 65535, 32767, 2047),
+    (1023, 65535, -32768, 2047),  # 65471 - 8192, saturates
+    (0, 65535, -32768, -2048),
+    (397, 12537, -17724, 430),  # 4977189 - 4537344 = 439845 (2^-14 C): 429.54 -> 430
+    (473, 12537, -17724, 1360),  # 5930001 - 4537344 = 1392657: 1360.02 -> 1360
+])
+def test_apply_against_hand_worked_values(code, gain_word, offset_word, temp_word):
+    assert trim.apply(code, gain_word, offset_word) == temp_word
+
+
+def test_apply_against_the_real_valued_reference():
+    rng = random.Random(7)
+    for _ in range(20000):
+        c = rng.randrange(1024)
+        g = rng.randrange(65536)
+        o = rng.randrange(-32768, 32768)
+        assert trim.apply(c, g, o) == ref_temp(c, g, o)
+
+
+@pytest.mark.parametrize("args, err", [
+    ((1024, 100, 0), trim.TrimWordError),
+    ((-1, 100, 0), trim.TrimWordError),
+    ((10, 65536, 0), trim.TrimWordError),
+    ((10, -1, 0), trim.TrimWordError),
+    ((10, 100, 32768), trim.TrimWordError),
+    ((10, 100, -32769), trim.TrimWordError),
+    ((397.2, 100, 0), TypeError),
+])
+def test_apply_refuses_values_off_its_pins(args, err):
+    with pytest.raises(err):
+        trim.apply(*args)
+
+
+def test_worked_example_of_the_datasheet():
+    g, o = trim.words(397.2, 473.0)
+    assert (g, o) == (12537, -17724)
+    assert g * G_LSB == pytest.approx(0.76519775, abs=1e-8)
+    assert o * O_LSB == pytest.approx(-276.9375)
+    assert trim.temp_c(trim.apply(397, g, o)) == 26.875
+    assert trim.temp_c(trim.apply(473, g, o)) == 85.0
+    assert trim.temp_c(trim.apply(309, g, o)) == -40.5

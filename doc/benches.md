@@ -37,5 +37,19 @@ ten trials; its correction is limited to [0, 1) LSB (R7, second review case 2).
 | vcmstab | the vcm loop broken at its feedback gate (Tian double injection at the 0 V probe Vfb), AC 1 kHz to 1 GHz, with the real bias and comparator; loads: tracking (stand-in top plate of kit units behind the top switch, and the hold capacitor) and idle (its own capacitor) | phase_margin_deg (the worse load), pm and ugf of each load |
 | noise | .noise of the preamp with the top switch and arrays as kit units, kT/C of the top plate and the hold, the front end's noise at the decision from a second bias and front end with those loads, and the StrongARM's estimate; LSB, degree, Cu and alpha from the run | repeat_c_rms (an estimate), each source in uV |
 
+The comp bench's circuit (supply, controls, bias, vcm buffer, comparator and the stand-in
+top plate) is `benches/comp_stand.inc`, and the cdac bench's stand-ins are
+`benches/cdac_stand.inc`; the model's decks include the same files.
+
+## Model
+
+| bench | what it runs | main figures |
+|---|---|---|
+| model | the model's block simulations at the run's corner and sample (`benches/blocks.py`): the fe deck (VBH and VBL from -40 to 85 C), `benches/offset.sp` (eight single decisions from the operating point, bisecting top minus held vcm to 8 uV), the noise deck (the comparator's noise per decision, what the hold freezes, C_hold, the top plate's parasitic) and `benches/settle.sp` (cap_cmim's area and edge capacitance from two mismatch-free units, the settling time constant of the MSB step); then `model/` on the DAC netlist's units, with the kit's cap_cmim mismatch drawn from the sample's seed in sample runs | min_step_codes, dnl_lsb, trim_error_c (mean of 16 conversions a point, trimmed at 27 and 85 C), raw_error_c (against the nominal transfer), offset_uv, vn_uv, tau_ns, alpha; `model_err.csv` in its run folder |
+| match | one whole conversion (as the conv bench) and the same block simulations at the row's temperature, then the model's noiseless code for that corner and temperature | code_diff, model_code, transistor_code |
+
+The model's parameters, each with its unit and source block, are listed by
+`model.Params.table()`.
+
 Each block bench runs at every corner of its rows; rows with `at = {vdd = [1.14, 1.26]}` run
 at both supply ends, rows with `samples` run the kit's mismatch on fixed seeds.

@@ -309,3 +309,33 @@ Runs: `signoff sim signoff/cictherm.toml vcmstab|comp|noise|conv --corner tt,ss_
   comp bench and of the cdac bench converged only through ngspice's transient fallback;
   every figure of both benches is measured after their transients, and the rows hold at
   every corner and supply end.
+
+## Model, trim logic and flow (issue 7), 2026-12-25
+
+- **The model bench stopped at the nominal corners:** SIGNOFF_SEED is empty outside a
+  mismatch run, and `int('')` failed. Fix: seed 1 where it is empty; a sample run is told
+  by its header's mismatch sections, and only then are the DAC's units drawn with mismatch.
+- **Repeated decisions in one transient read a different offset:** an offset search that
+  moved the input between decisions of one transient gave -136 uV at tt without
+  mismatch, and 344 against 392 uV for seed 1, while single decisions from the operating
+  point (the comp bench's way) gave +8 uV. The tt conversion reads code 397 at
+  1024 mu = 397.19 (fractional 397.29), which the single-decision offset predicts and
+  -136 uV (1.2 LSB) does not. Fix: `benches/offset.sp` makes each decision from the
+  operating point, eight halvings at 20 ns steps (18 s a run).
+- **The model's DNL at code 1 without mismatch:** a fixed inner range of codes 1 to 1022
+  read 0.17 LSB at code 1, because the offset leaves the first code of the ramp partial.
+  Fix: DNL over the codes strictly inside the ramp's first and last; 0.008 LSB at tt.
+- **An ngspice vector made after an analysis is lost in the next plot:** the offset
+  deck's failure count, made after `op`, printed empty after the first `tran`. Fix: the
+  count is carried as a string variable, as the comp bench carries its values.
+- **Trim words from fractional codes read low through the integer logic:** the RTL sees
+  floor(1024 mu), so words fitted to fractional codes (about 1024 mu) give temperatures
+  0 to 1 code low, -0.38 C on average (`meas/trim.py`'s `apply` on the tt trim
+  points of the CI run of 7f8f5e5). Fix: the words are
+  fitted to the mean of integer codes, as a production trim reads them (half a code
+  below 1024 mu); the datasheet's worked example and the trim plot do so.
+- **Conversions spent their CPU at 1 ns steps:** one tt conversion took 343 s of CPU at
+  1 ns steps, 226 s at 2 ns and 166 s at 5 ns, with the code unchanged and the fractional
+  code within 0.05 LSB (397.24, 397.31, 397.29 at 1024 mu = 397.19); ss_cold at -40 C and
+  ff_hot at 85 C at 5 ns gave codes 309 and 473 as before. Fix: conversions run at 5 ns;
+  the step bench keeps 1 ns, at which its ff_hot run was shown to finish.

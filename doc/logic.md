@@ -1,4 +1,4 @@
-# cictherm logic: the SAR sequencer
+# cictherm logic: the SAR sequencer and the trim
 
 `rtl/cictherm_sar.sv` is the sequencer and successive-approximation register. It runs
 inside ngspice through d_cosim and Verilator (`rtl/cictherm_sar_cosim.v`, built by
@@ -33,6 +33,33 @@ at a time, so they do not glitch.
   smpt at least 200 ns before smp, prst and strb in the first and last half of a bit,
   done only after ten decisions and held with the code until en falls, nothing X.
   Prints `failures = N` (row logic_bench).
-- `tb/reset_cictherm_sar.sv` (Icarus, `make reset-run`): every flop and input starts
-  unknown; after en low for less than a clock, with the clock running and stopped, every
-  output must be 0 or 1. Prints `unknown_outputs = N` (row reset_test).
+- `tb/tb_cictherm_trim.sv` (Verilator, run by `make logic-run` after the SAR bench; one
+  `failures = N` line sums both): the trim against a real-valued reference of
+  gain*code + offset, rounded half up to 1/16 C and saturated to -128 to 127.9375 C. Cases:
+  every combination of 7 edge codes (0 to 1023), 8 gain words (0 to 65535) and 13 offsets of
+  both signs; 11 ties and range ends worked by hand; 3000 random cases from a fixed seed; temp
+  held through done low while code and words move; words moving while done is high; rst_n
+  between edges; a stopped clock; a done pulse between edges; 5 conversions through
+  `cictherm_sar`. A cycle monitor checks that temp loads on the first edge that sees done,
+  temp_valid follows on the next edge and drops on the first edge without done, and nothing
+  is X.
+- `tb/reset_cictherm.sv` (Icarus, `make reset-run`): the SAR and the trim wired as in the
+  system. Every flop and input starts unknown (the trim words too). en and rst_n go low for
+  less than a clock, with the clock stopped and then running; a conversion with cmp unknown
+  is followed by an rst_n pulse, then one with known cmp and words; the clock stops
+  mid-conversion. Every output must be 0 or 1. Prints `unknown_outputs = N` (row
+  reset_test).
+
+## Trim (`rtl/cictherm_trim.sv`)
+
+Companion logic outside the sensor: temperature = gain*code + offset, registered on done's
+rising edge; temp_valid follows one clock later and falls with done.
+
+| word | width | unit | range |
+|---|---|---|---|
+| trim_gain | 16 bits, unsigned | 2^-14 C per code | 0 to 4 C per code |
+| trim_offset | 16 bits, signed | 2^-6 C | -512 to 511.98 C |
+| temp | 12 bits, signed | 2^-4 C | -128 to 127.9375 C, saturated at both ends |
+
+`meas/trim.py` holds the same arithmetic in Python: `words()` fits the two words to codes at
+27 and 85 C, `apply()` returns the temperature word with the RTL's rounding and saturation.
