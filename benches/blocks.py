@@ -1,7 +1,6 @@
 """Block simulations that give the model its parameters, at the run's corner and sample."""
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -30,17 +29,7 @@ def deck(name, temp=None):
 
 def run(tag, name, temp=None):
     """Run one deck in its own folder; its printed figures, or BlockError."""
-    d = Path(os.environ["SIGNOFF_DIR"]) / tag
-    d.mkdir(parents=True, exist_ok=True)
-    (d / ".spiceinit").write_text(convrun.spiceinit())
-    (d / "run.sp").write_text(deck(name, temp))
-    with open(d / "run.log", "w") as log:
-        rc = subprocess.call(["ngspice", "-b", "run.sp"], cwd=d, stdout=log,
-                             stderr=subprocess.STDOUT)
-    text = (d / "run.log").read_text()
-    bad = [ln for ln in text.splitlines() if ln.lower().lstrip().startswith("error")][:5]
-    if rc != 0 or bad:
-        raise BlockError(f"ngspice failed in {d} (exit {rc}): {bad}")
+    d, text = convrun.ngspice(tag, deck(name, temp))
     figs = {}
     for ln in text.splitlines():
         m = FIGURE.match(ln.strip())

@@ -3,6 +3,9 @@ cictherm conv: one whole conversion, analog as transistors, logic in d_cosim
 * network at ss_cold and at tt 0 C; en rises at 1 us; 2 MHz clock
 * dvstep: VDDA step 14 us after en, inside CONVERT (set by the step bench)
 .param dvstep=0
+* tighter abstol and chgtol: at 2 and 5 ns steps the run at ss, 1.14 V, 85 C stopped
+* ('timestep too small') on the DAC's power-down gate gs as act rose
+.options abstol=1e-13 chgtol=1e-16
 .include circuits/cictherm.spice
 .include circuits/cictherm_ana.spice
 .model cictherm_sar_model d_cosim simulation="$ROOT/build/cosim/cictherm_sar_cosim.so"

@@ -53,18 +53,26 @@ def deck(temp, dvstep):
     return "\n".join(head) + "\n" + body
 
 
-def run_one(tag, temp, dvstep):
+def ngspice(tag, text):
+    """Run a deck in its own folder under SIGNOFF_DIR; the folder and ngspice's log."""
     d = Path(os.environ["SIGNOFF_DIR"]) / tag
     d.mkdir(parents=True, exist_ok=True)
     (d / ".spiceinit").write_text(spiceinit())
-    (d / "run.sp").write_text(deck(temp, dvstep))
+    (d / "run.sp").write_text(text)
     with open(d / "run.log", "w") as log:
         rc = subprocess.call(["ngspice", "-b", "run.sp"], cwd=d, stdout=log,
                              stderr=subprocess.STDOUT)
     logtext = (d / "run.log").read_text()
-    bad = [ln for ln in logtext.splitlines() if ln.lower().lstrip().startswith("error")][:5]
+    bad = [ln for ln in logtext.splitlines()
+           if ln.lower().lstrip().startswith("error") or "timestep too small" in ln.lower()
+           or "simulation(s) aborted" in ln.lower()][:5]
     if rc != 0 or bad:
         raise SystemExit(f"ngspice failed in {d} (exit {rc}): {bad}")
+    return d, logtext
+
+
+def run_one(tag, temp, dvstep):
+    d, _ = ngspice(tag, deck(temp, dvstep))
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     fig = conv.analyse(d / "conv_wave.txt", header, cells,

@@ -1,6 +1,9 @@
 * cictherm repeatability estimate: comparator .noise plus kT/C, in degrees at the corner
 * tracking: en = smpt = 1, prst = strb = 0 (the StrongARM's input pair loads the preamp)
 .options sparse
+* tighter abstol and chgtol: the second bias core's npn stopped the operating point of one
+* mismatch sample (seed 1) after gmin and source stepping
+.options abstol=1e-13 chgtol=1e-16
 
 Vdd VDDA 0 {vdd}
 Btk tk 0 V='temper+273.15'

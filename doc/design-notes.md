@@ -339,3 +339,17 @@ Runs: `signoff sim signoff/cictherm.toml vcmstab|comp|noise|conv --corner tt,ss_
   code within 0.05 LSB (397.24, 397.31, 397.29 at 1024 mu = 397.19); ss_cold at -40 C and
   ff_hot at 85 C at 5 ns gave codes 309 and 473 as before. Fix: conversions run at 5 ns;
   the step bench keeps 1 ns, at which its ff_hot run was shown to finish.
+- **At 5 ns steps the conversion at ss, 1.14 V, 85 C stopped:** 'timestep too small' at
+  7.75 us on the DAC's power-down gate gs as act rose (CI run of 3768d16; conv, and the
+  slope bench's 85 C point at ss_cold). 2 ns failed there too, 3 and 4 ns finished, and
+  1 ns had finished in every earlier CI run. Fix: the comp bench's tighter abstol and
+  chgtol in the conversion deck; at 5 ns the run finishes with code 471 at
+  1024 mu = 471.83 (fractional 471.91), 201 s of CPU against 134 s at 4 ns without them.
+- **The noise deck's operating point failed for one mismatch sample:** in the model bench
+  at tt, seed 1, the second bias core's npn stopped the operating point after gmin and
+  source stepping (CI run of 3768d16), so the model rows had 29 of 30 samples. Fix: the
+  same tighter abstol and chgtol in the noise deck; seed 1 then gives 32.4 uV in all.
+- **Goals on figures that the run does not keep:** unbounded goals on flow.power_uw and
+  flow.leakage_nw failed in the CI run of 3768d16, since a run's figures are its rows
+  (spec.ROW). Fix: rows logic_power and logic_leakage (at least 0: measured) carry the
+  flow's figures, and the goals record spec.logic_power and spec.logic_leakage.
