@@ -19,7 +19,8 @@ set num_threads=1
 * vectors in the order of meas/conv.py
 save v(en) v(done) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(Vdda) v(VDDA) v(xdut.smp) v(xdut.smpt) v(xdut.act) v(xdut.bias_ok) v(xdut.xana.top) v(xdut.xana.vcm) v(xdut.xana.vbh) v(xdut.xana.vbl) v(xdut.xana.xcmp.vh) i(v.xdut.xana.vfe)
 * stop 0.5 us after done: the final residue is read 0.4 us after it
-* tmax 5 ns (the step bench's run: 1 ns; at 2 ns it stopped at a clock edge at ff_hot)
+* tmax 5 ns, with the tighter abstol and chgtol above (without them the step bench's run
+* stopped at a clock edge at ff_hot at 2 ns)
 stop when v(done) > 0.5
 tran 5n 31.5u 0 5n uic
 let t_done = time[length(time)-1]

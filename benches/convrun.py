@@ -40,10 +40,6 @@ def deck(temp, dvstep):
     body = (ROOT / "benches/conv.sp").read_text().split("\n", 1)[1]
     body = body.replace("$ROOT", str(ROOT))
     body = body.replace(".param dvstep=0", f".param dvstep={dvstep}")
-    if dvstep:
-        body, n = re.subn(r"^tran 5n 31.5u 0 5n uic$", "tran 1n 31.5u 0 1n uic", body, flags=re.M)
-        if n != 1:
-            raise SystemExit("benches/conv.sp: no 'tran 5n 31.5u 0 5n uic' line for the step run")
     where = "the corner's temperature" if temp is None else f"{temp} C"
     head = [f"cictherm conversion at {where} (benches/convrun.py)",
             f".include {os.environ['SIGNOFF_HEADER']}",

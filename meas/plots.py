@@ -245,13 +245,14 @@ def main(argv=None):
     ap.add_argument("run", nargs="?", default="build/signoff/cictherm",
                     help="sign-off run folder (default build/signoff/cictherm)")
     ap.add_argument("--out", default="build/plots", help="folder for the PNGs (default build/plots)")
+    ap.add_argument("--name", help="the run's name for the captions (default: its folder)")
     a = ap.parse_args(argv)
     run = Path(a.run)
     if not (run / "spec").is_dir():
         raise SystemExit(f"{run}: not a sign-off run folder (no spec/)")
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
-    caption = f"run folder {a.run}, {run_date(run)}"
+    caption = f"{a.name or 'run folder ' + a.run}, {run_date(run)}"
     try:
         corners = corner_codes(run)
         tpts = trim_points(run)

@@ -337,14 +337,18 @@ Runs: `signoff sim signoff/cictherm.toml vcmstab|comp|noise|conv --corner tt,ss_
 - **Conversions spent their CPU at 1 ns steps:** one tt conversion took 343 s of CPU at
   1 ns steps, 226 s at 2 ns and 166 s at 5 ns, with the code unchanged and the fractional
   code within 0.05 LSB (397.24, 397.31, 397.29 at 1024 mu = 397.19); ss_cold at -40 C and
-  ff_hot at 85 C at 5 ns gave codes 309 and 473 as before. Fix: conversions run at 5 ns;
-  the step bench keeps 1 ns, at which its ff_hot run was shown to finish.
+  ff_hot at 85 C at 5 ns gave codes 309 and 473 as before. Fix: conversions run at 5 ns
+  (the step bench at 1 ns at first, where its ff_hot run had been shown to finish).
 - **At 5 ns steps the conversion at ss, 1.14 V, 85 C stopped:** 'timestep too small' at
   7.75 us on the DAC's power-down gate gs as act rose (CI run of 3768d16; conv, and the
   slope bench's 85 C point at ss_cold). 2 ns failed there too, 3 and 4 ns finished, and
   1 ns had finished in every earlier CI run. Fix: the comp bench's tighter abstol and
   chgtol in the conversion deck; at 5 ns the run finishes with code 471 at
   1024 mu = 471.83 (fractional 471.91), 201 s of CPU against 134 s at 4 ns without them.
+  CI then took 193.7 of its 200 core-minutes (CI run of 4332f7d), 20 of them in the step
+  bench's three 1 ns runs; with the tighter tolerances the step bench finishes at 5 ns at
+  all three corners (0.17 to 0.19 LSB against 0.15 to 0.22 at 1 ns), so it now shares the
+  conversion deck's step.
 - **The noise deck's operating point failed for one mismatch sample:** in the model bench
   at tt, seed 1, the second bias core's npn stopped the operating point after gmin and
   source stepping (CI run of 3768d16), so the model rows had 29 of 30 samples. Fix: the
