@@ -4,7 +4,7 @@ Design review of cictherm
 Every finding of the reviews of the plan (R1 to R8, design review of the architecture
 plan), of the first cut (R9 to R19) and the second review's three cases, each with its
 failing case, severity, fix, the test or run that covers it and where it stands. Where
-it stands is the CI run of commit cefac7b (`.ci/run` on a clean clone, 2026-12-25) unless the row names another run; its figures
+it stands is the CI run of commit 983f3ad (`.ci/run` on a clean clone, 2026-12-25) unless the row names another run; its figures
 are in the README. The second review's cases are described below the table.
 
 .. list-table::

@@ -13,7 +13,7 @@ back into every whole-circuit run. A Python model (`model/`), whose parameters c
 block simulations at the same corner and mismatch sample, carries the rows that need many
 conversions (DNL, the trimmed error over 30 mismatch samples) and matches the transistor
 code. The logic, with the companion trim logic `cictherm_trim`, goes through the kit's
-stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
+stock OpenROAD flow. The cictherm datasheet is in doc/.
 
 ## Block diagram
 
@@ -52,36 +52,46 @@ high on a supply ramp).
 
 ## Results
 
-Figures from the CI run of commit cefac7b (`.ci/run` on a clean clone with an empty
-HOME, 2026-12-25: rc 0, 24 min 55 s on 8 cores, 170.1 core-minutes of CPU), with
-`signoff run signoff/cictherm.toml` ending SIGNOFF OPEN (all that is open is on the
-pending list) and `signoff run signoff/cictherm_fe.toml` ending SIGNOFF PASS. Whole-circuit
-rows simulate the extracted front end and the other blocks as schematics with estimated
-wire loads (cictherm floor plan); block rows say which. Corners: tt (1.2 V, 27 C), ss_cold
-(1.14 V, -40 C), ff_hot (1.26 V, 85 C); conversion rows also at -40, 27 and 85 C at each
-corner, comparator and start-up rows at 1.14 and 1.26 V at each corner. The worst value
-is shown.
+Figures from the CI run of commit 983f3ad (`.ci/run` on a clean clone with an empty
+HOME, 2026-12-25: rc 0, 25 min 13 s on 8 cores, 177.4 core-minutes of CPU), with
+`signoff run signoff/cictherm.toml` ending SIGNOFF PASS and `signoff run
+signoff/cictherm_fe.toml` ending SIGNOFF PASS. Whole-circuit rows simulate the extracted
+front end and the other blocks as schematics with estimated wire loads (cictherm floor
+plan); model rows come from the Python model with parameters from block simulations at the
+same corner and sample; flow rows from the logic routed by the kit's stock OpenROAD flow.
+Corners: tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ff_hot (1.26 V, 85 C); conversion
+rows also at -40, 27 and 85 C at each corner, comparator and start-up rows at 1.14 and
+1.26 V at each corner. The worst value is shown.
 
-| row (specification) | limit | figure | where it stands |
-|---|---|---|---|
-| t_valid, enable to valid code (extracted front end, transistors) | at most 30 us | 20.75 us (ss_cold) | met |
-| no_early_sample, sampling after the front end is at 95 % | at least 0 us | 3.13 us (ff_hot, 85 C) | met |
-| i_conv, analog current from en to done (transistors) | at most 60 uA at tt, 27 C | 49.9 uA | met |
-| i_pd, power-down current (transistors) | at most 150 nA at ff_hot | 44.2 nA | met |
-| repeatability (estimate from .noise and kT/C) | at most 0.25 C rms | 0.240 C rms (ff_hot) | met; an estimate, 4 % below the limit |
-| startup, en to bias (whole analog part) | at most 30 us | 2.63 us (ff_hot) | met |
-| vcm_stability, vcm loop's phase margin | at least 45 deg | 68.0 deg (ff_hot, idle load) | met |
-| slope (transistors) | at least 1.25 codes/C | 1.298 codes/C (ss_cold) | met |
-| trim_error_transistor, after the 27/85 C trim on fractional codes | at most 2.0 C at tt | 0.022 C (at 0 C) | met |
-| logic_bench | 0 failures | 0 of 220 cases | met |
-| reset_test | 0 unknown outputs | 0 | met |
-| monotonic, dnl, trim_error, model_match, model_match_temps; stretch trim_error_1c, raw_error | | | not built: the model (pending) |
-| flow_routing, flow_setup, flow_hold | | | not built: the stdcell flow (pending) |
+| row (specification) | limit | figure | source | where it stands |
+|---|---|---|---|---|
+| t_valid, enable to valid code | at most 30 us | 20.75 us (ss_cold) | extracted | met |
+| no_early_sample, sampling after the front end is at 95 % | at least 0 us | 3.13 us (ff_hot, 85 C) | extracted | met |
+| i_conv, analog current from en to done | at most 60 uA at tt, 27 C | 49.9 uA | extracted | met |
+| i_pd, power-down current | at most 150 nA at ff_hot | 44.2 nA | extracted | met |
+| repeatability (estimate from .noise and kT/C) | at most 0.25 C rms | 0.240 C rms (ff_hot) | schematic, extracted front end | met; an estimate, 4 % below the limit |
+| startup, en to bias (whole analog part) | at most 30 us | 2.63 us (ff_hot) | schematic, extracted front end | met |
+| vcm_stability, vcm loop's phase margin | at least 45 deg | 68.0 deg (ff_hot, idle load) | schematic | met |
+| slope | at least 1.25 codes/C | 1.298 codes/C (ss_cold) | extracted | met |
+| monotonic, smallest code step over 1 C steps | at least 0 | 1 code (every corner) | model | met |
+| dnl, worst of 30 mismatch samples | at most 0.5 LSB | 0.398 LSB (sample 14) | model | met |
+| trim_error, after the 27/85 C trim, 3 sigma of 30 samples | at most 2.0 C | 1.00 C | model | met |
+| trim_error_transistor, on fractional codes | at most 2.0 C at tt | 0.072 C (at -40 C) | extracted | met |
+| model_match, at 27 C at every corner | at most 2 codes | 0 | model and extracted | met |
+| model_match_temps, at -40 and 85 C, tt | at most 2 codes | 0 | model and extracted | met |
+| logic_bench | 0 failures | 0 (220 SAR and 3750 trim cases) | RTL | met |
+| reset_test | 0 unknown outputs | 0 | RTL (Icarus) | met |
+| flow_routing | 0 violations | 0 | flow | met |
+| flow_setup, slow and fast, 5 % derate | at least 0 ns | 23.14 ns (slow) | flow | met |
+| flow_hold, slow and fast, 5 % derate | at least 0 ns | 0.111 ns (fast) | flow | met |
+| trim_error_1c (stretch) | at most 1.0 C | 1.001 C | model | missed, printed; gates nothing |
+| raw_error (stretch), before trim, 3 sigma | at most 5 C | 12.6 C | model | missed, printed; gates nothing: the npn pair's mismatch and the comparator's offset, which the trim removes |
+| logic power and leakage (reported) | none | 14.6 uW, 227 nW (typical Liberty, 2 MHz) | flow | reported as goals |
 
 Codes at -40 / 27 / 85 C (1024 mu from the run's own VBH and VBL at the hold): 309 / 397 /
 473 at tt (309.5 / 397.2 / 473.0), 309 / 396 / 471 at ss_cold (309.6 / 396.6 / 471.8),
-308 / 396 / 473 at ff_hot (308.9 / 396.7 / 472.9). `make demo` on the tree of that commit (2026-12-25):
-code 397 at tt, 27 C, t_valid 20.25 us, 49.9 uA.
+308 / 396 / 472 at ff_hot (308.9 / 396.7 / 472.9). The datasheet (cictherm datasheet) has
+the curves, the trim's worked example, area and energy.
 
 The project's own rows, which carry the design review's tests (Design review of cictherm),
 from the same run:
@@ -89,27 +99,31 @@ from the same run:
 | row (project) | bound | figure | where it stands |
 |---|---|---|---|
 | conv_hold, top plate open before the bottom plates move | at least 200 ns | 250 ns | met |
-| supply_step, -10 mV of VDDA during CONVERT | at most 1 LSB | 0.22 LSB (ss_cold) | met |
+| supply_step, -10 mV of VDDA during CONVERT | at most 1 LSB | 0.19 LSB (tt) | met |
 | supply_step_timing, the step fell inside CONVERT | 1 | 1 | met |
 | comp_gain, both supply ends | 12 to 15 | 13.65 to 14.01 | met |
 | comp_vds, smallest preamp \|Vds\| at +-25 mV, both supply ends | at least 4 kT/q | 4.67 kT/q (ff_hot, 1.14 V) | met |
 | comp_decision, +-60 uV after a large opposite overdrive | 1 | 1 | met |
 | comp_ref_step, threshold shift for -10 mV of VDDA in the hold | within +-12 uV | -1.64 uV (ff_hot, 1.26 V) | met |
-| comp_offset (stretch), comparator offset with mismatch, sigma of 10 samples at tt | at most 157 uV (1 C) | 477 uV | missed, printed; a constant that the trim's offset removes |
+| comp_offset (stretch), comparator offset, sigma of the model bench's 30 samples at tt | at most 157 uV (1 C) | 396 uV | missed, printed; a constant that the trim's offset removes |
 | vcm_stability_mismatch, 30 samples at ss_cold | at least 45 deg | 60.6 deg | met |
 | pd_leakage, power-down current at every corner, -40 and 85 C | at most 150 nA | 44.2 nA (ff_hot, 85 C) | met |
 | cdac_settle | at most 700 ns | 571 ns (ss_cold) | met |
 | cdac_break_before_make | at least 0 ns | 0.40 ns (ff_hot) | met |
+| dnl_corners, the DAC netlist's DNL at every corner, nominal units | at most 0.5 LSB | 0.020 LSB (ss_cold) | met |
 | fe_slope, from VBH and VBL for the array's alpha | at least 1.25 codes/C | 1.298 codes/C (ss_cold) | met |
 | fe_curvature, after a two-point trim | at most 0.5 C | 0.19 C (ss_cold) | met |
 | fe_curvature_mismatch, 30 samples at tt, 3 sigma | at most 1.2 C | 0.65 C | met |
 | startup_bias_ok_after_bias_a / _b, both supply ends | at least 0 us | 0.98 / 0.98 us (ff_hot, 1.14 V) | met |
 | startup_bias_lead_mismatch, 10 samples at ff_hot, 1.14 V | at least 0 us | 0.66 us | met |
+| logic_power, logic_leakage, measured | at least 0 | 14.6 uW, 227 nW | met |
 | fe_block_slope (cictherm_fe.toml), the extracted front end alone | at least 1.25 codes/C | 1.292 codes/C (ss_cold) | met; DRC clean, LVS match, 31816 um^2 |
 
 Planted faults, each caught in that run: a power-down slip in the vcm buffer (row i_pd:
-7836 nA), tracking that does not wait for bias_ok (row logic_bench: 216 failures), and the
-vbh label placed on vbl in the layout script (LVS of cictherm_fe: vbh and vbl shorted). The crossings outside CI are in the document cictherm crossings.
+7836 nA), tracking that does not wait for bias_ok (row logic_bench: 216 failures), one unit
+of the DAC's bit 8 wired to bit 7 (row dnl_corners: 1 LSB, a missing code, at every corner), and the vbh label placed
+on vbl in the layout script (LVS of cictherm_fe: vbh and vbl shorted). The crossings
+outside CI are in the document cictherm crossings.
 
 ## The two commands
 

@@ -98,7 +98,8 @@ is smpt, which settles 1.3 ns after the clock edge against its 50 ns (slow). The
 temp[3] (fast). The core is 29,638 um2 (die 209.6 um square, 55 % utilisation, 59 % after
 the flow's buffers). The clock tree has 16 buffers. The flow added 75 port buffers, 64
 fanout buffers and 9 hold buffers. The trim, most of it the 10 x 16 multiplier, is about three
-quarters of the logic: plain Yosys maps the trim to 10,660 um2 and the SAR to 3,320 um2.
+quarters of the logic: plain Yosys (synth, dfflibmap and abc on the typical Liberty; the command is in the cictherm
+datasheet, run on 2026-12-25) maps the trim to 10,657 um2 and the SAR to 3,317 um2.
 
 ## Run cost
 
