@@ -28,7 +28,9 @@ def _half_up(x):
 
 
 def words(code_27, code_85):
-    """Gain and offset words of cictherm_trim for codes (fractional) at 27 and 85 C.
+    """Gain and offset words of cictherm_trim for codes at 27 and 85 C: means of the
+    sensor's integer output codes (a bench's fractional code, about 1024 mu, is half a code
+    higher).
 
     The offset is fitted with the gain word's own gain, through the middle of the two points.
     """
