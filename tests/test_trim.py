@@ -97,10 +97,22 @@ def test_apply_refuses_values_off_its_pins(args, err):
 
 
 def test_worked_example_of_the_datasheet():
-    g, o = trim.words(397.2, 473.0)
-    assert (g, o) == (12537, -17724)
+    # mean integer codes of the model at tt in the CI run of 983f3ad
+    g, o = trim.words(396.7, 472.5)
+    assert (g, o) == (12537, -17700)
     assert g * G_LSB == pytest.approx(0.76519775, abs=1e-8)
-    assert o * O_LSB == pytest.approx(-276.9375)
-    assert trim.temp_c(trim.apply(397, g, o)) == 26.875
-    assert trim.temp_c(trim.apply(473, g, o)) == 85.0
-    assert trim.temp_c(trim.apply(309, g, o)) == -40.5
+    assert o * O_LSB == pytest.approx(-276.5625)
+    table = {309: (-642, -40.125), 396: (423, 26.4375), 397: (436, 27.25), 473: (1366, 85.375)}
+    for code, (word, temp) in table.items():
+        assert trim.apply(code, g, o) == word
+        assert trim.temp_c(word) == temp
+
+
+def test_fractional_codes_fitted_as_they_are_read_high_codes_low():
+    # a bench's fractional codes (about 1024 mu) are half a code above the mean integer
+    # code; words fitted to them read the integer codes about half a code low
+    g_f, o_f = trim.words(397.2, 473.0)
+    g_m, o_m = trim.words(396.7, 472.5)
+    low = [trim.temp_c(trim.apply(c, g_f, o_f)) - trim.temp_c(trim.apply(c, g_m, o_m))
+           for c in range(309, 474)]
+    assert sum(low) / len(low) == pytest.approx(-0.5 * g_m * G_LSB, abs=0.05)

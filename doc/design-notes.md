@@ -357,3 +357,19 @@ Runs: `signoff sim signoff/cictherm.toml vcmstab|comp|noise|conv --corner tt,ss_
   flow.leakage_nw failed in the CI run of 3768d16, since a run's figures are its rows
   (spec.ROW). Fix: rows logic_power and logic_leakage (at least 0: measured) carry the
   flow's figures, and the goals record spec.logic_power and spec.logic_leakage.
+- **The first flow run took about 10 CPU-minutes, 445 s of it in detailed routing:** ABC's
+  speed mapping gave 1,747 cells against a 500 ns clock, and 40 % utilisation made the
+  wires long. Fix: area mapping (1,548 cells after synthesis) and 55 % utilisation; a clean
+  flow takes 3.6 to 4.7 CPU-minutes (cictherm logic through the stdcell flow).
+- **121 hold buffers:** the 0.2 ns clock uncertainty applied to hold too. Fix: 0.2 ns for
+  setup, 0.05 ns for hold; 9 hold buffers, 1,645 cells, leakage 227 nW (272 nW before).
+- **Icarus warned on the trim's saturation** ('constant selects in always_* processes are
+  not fully supported'). Fix: one conditional assign; the trim bench and the reset test
+  gave the same counts before and after.
+- **The model's first DNL ramp took 1.3 s a sample:** a matrix product of the bit vectors at
+  every decision. Fix: running sums of the set A and cleared B capacitance; 0.08 s for
+  2^18 points.
+- **The datasheet's worked trim example and its test differed:** the example moved to mean
+  integer codes (396.7, 472.5) after the half-code note above, while the test still
+  checked the fractional codes. Fix: the test checks the datasheet's words and table, and
+  a second test keeps the half-code offset of fractional codes.
