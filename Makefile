@@ -15,7 +15,7 @@ TRIM_TB  := $(BUILD)/tb/trim/tb
 TRIM_RTL := rtl/cictherm_trim.sv
 RESET_TB := $(BUILD)/tb/reset.vvp
 
-.PHONY: setup tools all cosim logic reset cdac-check logic-run reset-run pytest signoff pending test demo crossings ramp clean
+.PHONY: setup tools all cosim logic reset cdac-check logic-run reset-run pytest signoff pending test demo crossings ramp precision clean
 
 all: tools cosim logic reset cdac-check layout
 
@@ -117,6 +117,12 @@ crossings: all
 ramp: all
 	signoff sim signoff/crossings/cictherm_crossings.toml ramp --corner tt \
 	  --out $(BUILD)/ramp > $(BUILD)/ramp.log 2>&1; rc=$$?; grep -E '^ramp |^row ' $(BUILD)/ramp.log; exit $$rc
+
+# ---- outside CI: one whole precision enable at typical, 18 conversions (about 45 CPU minutes) ----
+precision: all
+	signoff sim $(XCONFIG) precision --corner tt --out $(BUILD)/precision \
+	  > $(BUILD)/precision.log 2>&1; rc=$$?; grep -E '^precision |^row ' $(BUILD)/precision.log; \
+	  cat $(BUILD)/precision/spec/precision/*/post.log 2>/dev/null; exit $$rc
 
 # ---- the logic through the kit's stock OpenROAD flow (flow/, works in build/flow) ----
 .PHONY: flow flow-run

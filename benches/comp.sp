@@ -44,6 +44,8 @@ if (h0 eq -999) or (f3 eq -999)
 end
 let tau_ns = 1e9/(2*3.14159265*f3)
 echo "tau_ns = $&tau_ns"
+let tau_s = tau_ns*1e-9
+set tau_s = "$&tau_s"
 * Vds margins at +25 and -25 mV: strict = (|Vds| - |Vdsat|)/(kT/q) (Vdsat from PSP), and
 * plain |Vds|/(kT/q) (the weak-inversion saturation reading), smallest of all preamp devices
 set ms_s = 1e3
@@ -276,6 +278,12 @@ echo "vin_neg_uv = $&vin_neg_uv"
 echo "dec_pos = $&dec_pos"
 echo "dec_neg = $&dec_neg"
 echo "dec_ok = $&dec_ok"
+* R21: the preamp's gain at the strobe instant (bits 2 and 4, +-60 uV after a reset that
+* ends 490 ns before the strobe), beside gm R; and the same from its pole
+let gain_strobe = (do2 - do4)/(in2 - in4)
+let gain_strobe_pole = $gain_s*(1 - exp(-490n/$tau_s))
+echo "gain_strobe = $&gain_strobe"
+echo "gain_strobe_pole = $&gain_strobe_pole"
 * cmp delay after strb rises: bit 2 (cmp 0 -> 1) and bit 4 (1 -> 0)
 let tr2 = -999
 let tf4 = -999

@@ -40,6 +40,10 @@ def deck(temp, dvstep):
     body = (ROOT / "benches/conv.sp").read_text().split("\n", 1)[1]
     body = body.replace("$ROOT", str(ROOT))
     body = body.replace(".param dvstep=0", f".param dvstep={dvstep}")
+    # these benches read only the residue, 0.4 us after done: stop 0.5 us after it
+    if "let t_end = t_done + 3u" not in body:
+        raise SystemExit("benches/conv.sp: no 'let t_end = t_done + 3u' line")
+    body = body.replace("let t_end = t_done + 3u", "let t_end = t_done + 0.5u")
     where = "the corner's temperature" if temp is None else f"{temp} C"
     head = [f"cictherm conversion at {where} (benches/convrun.py)",
             f".include {os.environ['SIGNOFF_HEADER']}",

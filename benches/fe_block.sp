@@ -5,7 +5,8 @@ vfe vdd_f 0 {vdd}
 vref vdd_r 0 {vdd}
 xref vbp vbp vdd_r vdd_r sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 bref vbp 0 i = 2u*(temper + 273.15)/300.15
-xfe vdd_f 0 vbp vbh vbl cictherm_fe
+* single mode: unit 0 on P, P on vbl (pg0 at the supply, the rest and swp at 0)
+xfe vdd_f 0 vbp vbh vbl vdd_f 0 0 0 0 0 0 0 0 0 cictherm_fe
 
 .control
 set num_threads=1

@@ -12,6 +12,7 @@ CDAC = ROOT / "circuits" / "cictherm_cdac.spice"
 T_LO, T_A, T_B = -40.0, 27.0, 85.0   # range ends; trim points (specification)
 SLOPE_MIN = 1.25                     # rows fe_slope and slope
 DVBE_STEP_MAX = 0.3e-3               # dVbe moves by 0.19 mV/C; more marks a failed point
+I_TEST = 0.5e-6                      # fe.sp's test current into the outputs, each sign
 
 
 def fail(msg):
@@ -51,6 +52,49 @@ def check_smooth(temps, vbh, vbl):
                  f"(dVbe {dv[k - 1] * 1e3:.4f} to {dv[k] * 1e3:.4f} mV): a failed operating point")
 
 
+def switch_figures(run_dir, cols, temps):
+    """fe.sp only: the closed output gates' resistance, the drain switches' drop, dVbe swapped.
+    One instance: single mode, then swapped, each with 0 and +-I_TEST into both outputs."""
+    runs = {tag: read_points(run_dir / f"fe_{tag}.txt") for tag in ("rp", "rn", "swp", "sp", "sn")}
+    for c in runs.values():
+        check_smooth(temps, c["v(vbh)"], c["v(vbl)"])
+
+    def r_on(out, group, plus, minus):
+        p = [o - g for o, g in zip(runs[plus][f"v({out})"], runs[plus][f"v(xfe.{group})"])]
+        m = [o - g for o, g in zip(runs[minus][f"v({out})"], runs[minus][f"v(xfe.{group})"])]
+        return [(a - b) / (2 * I_TEST) for a, b in zip(p, m)]
+
+    # single mode: P on vbl, Q on vbh; swapped: Q on vbl, P on vbh
+    r_vbl = [max(a, b) for a, b in zip(r_on("vbl", "np", "rp", "rn"), r_on("vbl", "nq", "sp", "sn"))]
+    r_vbh = [max(a, b) for a, b in zip(r_on("vbh", "nq", "rp", "rn"), r_on("vbh", "np", "sp", "sn"))]
+    for name, r in (("r_tg_vbl_ohm", r_vbl), ("r_tg_vbh_ohm", r_vbh)):
+        if not all(0 < x < 1e5 for x in r):
+            fail(f"{name}: a resistance out of range ({min(r):g} to {max(r):g} ohm)")
+        k = max(range(len(r)), key=r.__getitem__)
+        print(f"{name} = {r[k]:.5g}")
+        print(f"{name}_at_c = {temps[k]:g}")
+        for t, tag in ((T_LO, "m40"), (T_A, "27"), (T_B, "85")):
+            print(f"{name}_{tag} = {r[temps.index(t)]:.5g}")
+
+    # drain switches at 2 uA: unit 0 into P (VBL), unit 1 into Q (VBH); source headroom
+    sp = [d - g for d, g in zip(cols["v(xfe.d0)"], cols["v(xfe.np)"])]
+    sq = [d - g for d, g in zip(cols["v(xfe.d1)"], cols["v(xfe.nq)"])]
+    vsd = [v - d for v, d in zip(cols["v(vdd_f)"], cols["v(xfe.d1)"])]
+    print(f"sw_drop_vbl_mv_m40 = {sp[0] * 1e3:.5g}")
+    print(f"sw_drop_vbh_mv_m40 = {sq[0] * 1e3:.5g}")
+    print(f"sw_drop_mv_max = {max(sp + sq) * 1e3:.5g}")
+    print(f"vsd_8i_min_v = {min(vsd):.5g}")
+
+    # dVbe with another unit on the I side and the groups swapped, beside the single one
+    sw = runs["swp"]
+    for t, tag in ((T_LO, "m40"), (T_A, "27"), (T_B, "85")):
+        j = temps.index(t)
+        d1 = cols["v(vbh)"][j] - cols["v(vbl)"][j]
+        d2 = sw["v(vbh)"][j] - sw["v(vbl)"][j]
+        print(f"dvbe_swp_{tag} = {d2:.7f}")
+        print(f"dvbe_swp_minus_single_uv_{tag} = {(d2 - d1) * 1e6:.4g}")
+
+
 def figures(temps, vbh, vbl, alpha):
     """Slope in codes/C over -40 to 85 C and worst error after the 27/85 C trim."""
     mu = [mu_of(h, l, alpha) for h, l in zip(vbh, vbl)]
@@ -86,6 +130,9 @@ def main():
         j = temps.index(t)
         print(f"vbh_{tag} = {vbh[j]:.6f}")
         print(f"dvbe_{tag} = {vbh[j] - vbl[j]:.7f}")
+
+    if "fe_swp.txt" in run_text:
+        switch_figures(run_dir, cols, temps)
 
     mu, slope, curv = figures(temps, vbh, vbl, alpha)
     print(f"alpha = {alpha:.5f}")

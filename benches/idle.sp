@@ -7,10 +7,15 @@ cictherm idle: power-down current of the analog blocks, en held low
 Vdda VDDA 0 {vdd}
 Vddd VDDD 0 {vddd}
 Ven en 0 0
+Vprec prec 0 0
 Vclk clk 0 pulse(0 {vddd} 0.25u 200p 200p 249.8n 500n)
-Xdut VDDA VDDD 0 en clk c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done cictherm
+Xdut VDDA VDDD 0 en clk prec c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 f3 f2 f1 f0 done cictherm
 .control
 set num_threads=1
+* ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices (the
+* bridges, d_cosim) are present; 7 keeps the analog step control of every other deck
+* (tt, 27 C: the same code and residue within 0.002 LSB, 28 % fewer time points)
+set xtrtol=7
 save i(Vdda) v(xdut.xana.top) v(xdut.xana.vbh) v(xdut.xana.vcm) v(xdut.bias_ok)
 tran 10n 20u 0 10n uic
 * average of the last 10 us, from a transient

@@ -4,7 +4,10 @@
 * tighter abstol and chgtol: the second bias core's npn stopped the operating point of one
 * mismatch sample (seed 1) after gmin and source stepping
 .options abstol=1e-13 chgtol=1e-16
-
+* rshunt 100 Gohm from every node: with the front end's switches every operating point
+* at tt fell back to a transient one (Newton, gmin and source stepping failed), which
+* failed too once; 10 pA at 1 V, noiseless, and the unit capacitors are read at 1 MHz
+.options rshunt=1e11
 Vdd VDDA 0 {vdd}
 Btk tk 0 V='temper+273.15'
 Ven en 0 {vdd}
@@ -12,7 +15,7 @@ Vsm smpt 0 {vdd}
 Vpr prst 0 0
 Vst strb 0 0
 Xb VDDA 0 en vbp vbn bias_ok cictherm_bias
-Xfe VDDA 0 vbp vbh vbl cictherm_fe
+Xfe VDDA 0 vbp vbh vbl VDDA 0 0 0 0 0 0 0 0 0 cictherm_fe
 Xv VDDA 0 en vbp vbn vcm cictherm_vcm
 Xc VDDA 0 en vbp vbn smpt top vcm prst strb cmp cictherm_comp
 * stand-in top plate: the top switch, C_A to VSS, C_B to VBH (tracking); Vd is the input of every .noise
@@ -39,13 +42,22 @@ XChu chu 0 cap_cmim w=36.5u l=36.5u mm_ok=0
 * [410 Cu (1 + alpha) vbh + 614 Cu alpha vbl] / C_top; the two weights (0.38 and 0.51 at
 * the typical cap corner) are set below from this run's Cu, alpha and C_top.
 Xb2 VDDA 0 en vbp2 vbn2 ok2 cictherm_bias
-Xfe2 VDDA 0 vbp2 vbh2 vbl2 cictherm_fe
+Xfe2 VDDA 0 vbp2 vbh2 vbl2 VDDA 0 0 0 0 0 0 0 0 0 cictherm_fe
 XCbh2a vbh2 0 cap_cmim w=1.14u l=1.14u m=410 mm_ok=0
 XCbh2b vbh2 0 cap_cmim w=3.275u l=3.28u m=410 mm_ok=0
 XCbl2 vbl2 0 cap_cmim w=3.275u l=3.28u m=614 mm_ok=0
 * dec = wh v(vbh2) + wl v(vbl2); the gains are placeholders until the control sets them
 Edh dec decm vbh2 0 0
 Edl decm 0 vbl2 0 0
+* what the hold freezes (R20): the top plate's charge, C_T top - C_B vbh, as a voltage,
+* against the held vcm: hq = top - (C_B/C_T) vbh - vh; the weight is set below
+Ehq hq hq1 top xc.vh 1
+Ehb hq1 0 vbh 0 0
+* source 3 through the preamp's pole (R20): noiseless, a VCCS into C with a VCCS load;
+* C is set below to tau x 1 mS
+Gfi 0 decf dec 0 1m
+Gfl decf 0 decf 0 1m
+Cfl decf 0 100p
 * StrongARM input half, for its gm and current at the start of integration: the same tail and
 * input devices (tail on), gates at the preamp's output common mode, drains at 0.2 V.
 Exc xcm 0 xc.xt 0 1
@@ -59,11 +71,11 @@ set num_threads=1
 * ---- one LSB and one degree at the top plate ----
 * Cu and alpha = C_B unit / Cu from the single units (the generator's sides: A 1.14 um,
 * B 3.275 x 3.28 um; 2.1318 fF and 7.8044 at the typical cap corner)
-ac lin 1 10k 10k
-let cu = mag(i(Vcu))/(2*pi*10k)
+ac lin 1 1meg 1meg
+let cu = mag(i(Vcu))/(2*pi*1meg)
 let alpha = mag(i(Vcb))/mag(i(Vcu))
-let cpm = mag(i(Vcp))/(2*pi*10k)
-let chu = mag(i(Vch))/(2*pi*10k)
+let cpm = mag(i(Vcp))/(2*pi*1meg)
+let chu = mag(i(Vch))/(2*pi*1meg)
 let ch_pf = 10e12*chu
 set chu_s = "$&chu"
 echo "c_hold_pf = $&ch_pf"
@@ -73,6 +85,8 @@ echo "cu_ff = $&cu_ff"
 echo "alpha = $&alpha"
 set alpha_s = "$&alpha"
 set cu_s = "$&cu"
+let cb = mag(i(Vcb))/(2*pi*1meg)
+set cb_s = "$&cb"
 * each analysis makes a new plot: values carried across plots as strings
 op
 let tc0 = v(tk) - 273.15
@@ -139,8 +153,34 @@ echo "w_vbh = $&w_vbh"
 echo "w_vbl = $&w_vbl"
 alter Edh gain = $wh_s
 alter Edl gain = $wl_s
+* B array's share of the top plate: what the hold freezes of vbh
+let w_hold = 1025*$cb_s/ctop
+set whold_s = "$&w_hold"
+echo "w_hold = $&w_hold"
+let mw_hold = -w_hold
+alter Ehb gain = $&mw_hold
+* the preamp's pole, and its gain at the strobe: 500 ns after its reset (R20, R21)
+ac dec 50 10k 1g
+let hp = mag(v(xc.xr) - v(xc.xt))
+let hp0 = -999
+let fp3 = -999
+meas ac hp0 find hp at=10k
+let hp3 = hp0/sqrt(2)
+meas ac fp3 when hp=hp3
+if (hp0 eq -999) or (fp3 eq -999)
+  echo "noise: no preamp pole found"
+  quit 1
+end
+let tau_pre = 1/(2*pi*fp3)
+let tau_ns = 1e9*tau_pre
+let gain_strobe = $gain_s*(1 - exp(-500n/tau_pre))
+echo "tau_ns = $&tau_ns"
+echo "gain_strobe = $&gain_strobe"
+set gs_s = "$&gain_strobe"
+let cfl = tau_pre*1m
+alter Cfl = $&cfl
 
-* ---- 1: preamp output noise, input-referred through the DC gain ----
+* ---- 1: preamp output noise, input-referred through the gain at the strobe ----
 noise v(xc.xr,xc.xt) Vd dec 20 1k 1g 1
 * shares: pair (xp1, xp2), tail (xpt0..9), PTAT sinks (xn*), rppd loads (R8: they must make
 * noise), reset switch (xsp). Per-device total vectors carry a trailing blank in their
@@ -181,15 +221,15 @@ end
 let pre2 = pr2 + tl2 + sk2 + rl2
 let pfl2 = onoise_total_n.xc.xp1.nsg13_lv_pmos_flicker^2 + onoise_total_n.xc.xp2.nsg13_lv_pmos_flicker^2
 let pgg = onoise_total_n.xc.xp1.nsg13_lv_pmos_igig^2 + onoise_total_n.xc.xp2.nsg13_lv_pmos_igig^2
-let preamp_uv = 1e6*sqrt(pre2)/$gain_s
-let pair_uv = 1e6*sqrt(pr2)/$gain_s
-let pair_flicker_uv = 1e6*sqrt(pfl2)/$gain_s
-let pair_igig_uv = 1e6*sqrt(pgg)/$gain_s
-let tail_uv = 1e6*sqrt(tl2)/$gain_s
-let sink_uv = 1e6*sqrt(sk2)/$gain_s
-let rl_uv = 1e6*sqrt(rl2)/$gain_s
+let preamp_uv = 1e6*sqrt(pre2)/$gs_s
+let pair_uv = 1e6*sqrt(pr2)/$gs_s
+let pair_flicker_uv = 1e6*sqrt(pfl2)/$gs_s
+let pair_igig_uv = 1e6*sqrt(pgg)/$gs_s
+let tail_uv = 1e6*sqrt(tl2)/$gs_s
+let sink_uv = 1e6*sqrt(sk2)/$gs_s
+let rl_uv = 1e6*sqrt(rl2)/$gs_s
 let onz = onoise_total
-let other_uv = 1e6*sqrt(onz^2 - pre2)/$gain_s
+let other_uv = 1e6*sqrt(onz^2 - pre2)/$gs_s
 echo "preamp_uv = $&preamp_uv"
 echo "pair_uv = $&pair_uv"
 echo "pair_flicker_uv = $&pair_flicker_uv"
@@ -200,10 +240,11 @@ echo "rl_uv = $&rl_uv"
 echo "inputs_through_preamp_uv = $&other_uv"
 set preamp_s = "$&preamp_uv"
 
-* ---- 2: what the hold freezes: v(top) - v(vh) while tracking, 1 Hz .. 3 ft of the
-* input pair (above its ft the quasi-static model's induced gate noise of the pair, into
-* the top plate and the hold capacitor, grows as f^2 without the channel following) ----
-noise v(top,xc.vh) Vd dec 20 1 $fmax_s 1
+* ---- 2: what the hold freezes: the top plate's charge against the held vcm while
+* tracking, top - (C_B/C_T) vbh - vh (R20), 1 Hz .. 3 ft of the input pair (above its ft
+* the quasi-static model's induced gate noise of the pair, into the top plate and the
+* hold capacitor, grows as f^2 without the channel following) ----
+noise v(hq) Vd dec 20 1 $fmax_s 1
 let tot2 = onoise_total^2
 let hold2 = 0
 foreach d xsh xsd
@@ -230,8 +271,8 @@ echo "hold_ktc_calc_uv = $&hold_ktc_calc_uv"
 echo "vcm_bias_fe_uv = $&vcm_bias_fe_uv"
 set frozen_s = "$&frozen_uv"
 
-* ---- 3: the front end at the decision, 10 kHz .. 10 GHz ----
-noise v(dec) Vd dec 20 10k 10g 1
+* ---- 3: the front end at the decision through the preamp's pole, 10 kHz .. 10 GHz ----
+noise v(decf) Vd dec 20 10k 10g 1
 let fe_dec_uv = 1e6*onoise_total
 echo "fe_dec_uv = $&fe_dec_uv"
 set fe_s = "$&fe_dec_uv"
@@ -249,7 +290,7 @@ let tint = cp*$vtn_s/$il_s
 let gmt = $gml_s*tint
 let sl2 = 4*ktv/gmt + 2*ktv*cp/(gmt*gmt)
 let latch_at_uv = 1e6*sqrt(sl2)
-let latch_uv = latch_at_uv/$gain_s
+let latch_uv = latch_at_uv/$gs_s
 let tint_ns = 1e9*tint
 echo "tint_ns = $&tint_ns"
 echo "latch_at_uv = $&latch_at_uv"

@@ -14,7 +14,7 @@ Vsmp smp 0 PWL(0 0 0.2u 0 0.2002u {vdd} 1.45u {vdd} 1.4502u 0)
 Vb9 b9 0 PWL(0 0 1.5u 0 1.5002u {vdd})
 Vlo blo 0 0
 
-Xdut VDDA 0 smpt smp act b9 blo blo blo blo blo blo blo blo blo vbh vbl vcm top cictherm_cdac
+Xdut VDDA 0 smpt smp act 0 b9 blo blo blo blo blo blo blo blo blo vbh vbl vcm top cictherm_cdac
 
 .control
 set num_threads=1

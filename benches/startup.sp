@@ -12,9 +12,9 @@ venx enx 0 pwl(0 0 2u 0 2.0002u {kb*vdd})
 
 * the five blocks as cictherm_ana joins them; the logic's inputs held low
 Xbias VDDB 0 en vbp vbn bias_ok cictherm_bias
-Xfe VDDF 0 vbp vbh vbl cictherm_fe
+Xfe VDDF 0 vbp vbh vbl VDDF 0 0 0 0 0 0 0 0 0 cictherm_fe
 Xvcm VDDA 0 en vbp vbn vcm cictherm_vcm
-Xdac VDDA 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbh vbl vcm top cictherm_cdac
+Xdac VDDA 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbh vbl vcm top cictherm_cdac
 Xcmp VDDA 0 en vbp vbn 0 top vcm 0 0 cmp cictherm_comp
 * cictherm_ana's wire loads between blocks (estimates, the floor plan in doc/)
 Cwvbp vbp 0 50f

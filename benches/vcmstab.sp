@@ -21,7 +21,7 @@ XTs top gt vcm 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.
 XCta top 0 cap_cmim w=1.14u l=1.14u m=1025
 XCtb top 0 cap_cmim w=3.275u l=3.28u m=1025
 
-* the lead's wire estimates between blocks (circuits/cictherm_ana.spice)
+* the floor plan's wire estimates between blocks (circuits/cictherm_ana.spice)
 Cwvcm vcm 0 25f
 Cwtop top 0 23f
 

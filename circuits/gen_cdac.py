@@ -16,25 +16,31 @@ CU_SIDE = 1.14       # um, the kit's minimum cap_cmim
 GRID = 0.005         # um, drawing grid
 
 # Switches (LV devices, L = 0.13 um), widths of the MSB (bit 9) in um; bit i gets
-# W9 * 2^(i-9), never below WMIN.  On-resistance per um of width, measured at the worst
+# W9 * 2^(i-9), never below WMIN.  On-resistance per um of width, measured at the cold
 # corner (ss_cold, 1.14 V, -40 C; bench stand-ins VBH = 0.76 V, VBL = 0.72 V):
 #   PMOS at VBH 8.7 kohm*um, PMOS at VBL 12.7 kohm*um, NMOS to VSS 0.76 kohm*um,
 #   NMOS at vcm = 0.5 V 16 kohm*um.  An NMOS does not conduct at VBH or VBL (Vgs < 0.45 V
 #   at 1.14 V) and a PMOS does not at vcm when cold (> 1 Mohm*um), so VBH and VBL get
-#   PMOS only and vcm an NMOS only.
-#  - B9 to VBH 64 um: 140 ohm, a tenth of the 1.6 kohm of the 8I diode.
-#  - B9 to VBL 32 um: 400 ohm, against the 13 kohm of the I diode.
+#   PMOS only and vcm an NMOS only.  Hot, the PMOS loses its overdrive: at ss, 1.14 V,
+#   85 C with the front end's VBH = 0.61 V and VBL = 0.54 V, 24 and 63 kohm*um.
+#  - B9 to VBH 64 um: 140 ohm (370 hot), a tenth of the 1.6 kohm of the 8I diode.
+#  - B9 to VBL 64 um: 200 ohm (1 kohm hot), in series with the 13 kohm of the I diode;
+#    32 um settled 26 ns later at ss, 85 C (660 against 634 ns, ideal front-end switches).
 #  - A9 to VBH 32 um: 270 ohm; A9 moves by VBH (B9 only by dVbe), so per farad it carries
 #    about 13 times the charge of B9, and it gets a quarter of B9's ohms per farad.
 #  - A9 to VSS 4 um NMOS: 190 ohm.
-#  Doubling or halving every switch moves the ss_cold settling by under 10 ns of its
-#  585 ns: the diodes' 1/gm, not the switches, set it.
+#  Doubling the VBH and A switches moves the settling by under 2 ns: the diodes' 1/gm and
+#  the VBL path set it.
 RON_UM = {"BH": 8.7e3, "BL": 12.7e3, "AH": 8.7e3, "AN": 760.0}   # ohm*um, ss_cold
-SW9 = {"BH": 64.0, "BL": 32.0, "AH": 32.0, "AN": 4.0}
+RON_HOT = {"BH": 24e3, "BL": 63e3, "AH": 24e3}                   # ohm*um, ss, 85 C
+SW9 = {"BH": 64.0, "BL": 64.0, "AH": 32.0, "AN": 4.0}
 WMIN = 0.3           # um, smallest switch: 30..42 kohm on 2..17 fF units, < 1 ns
 ROW = 32             # units per top-plate row
 RROW = 2.0           # ohm, estimated wire resistance of one row
 WFINGER = 4.0        # um, largest finger width
+ROWLEN_UM = 200.0    # um, the driver row along the array (estimate, cictherm floor plan)
+WIRE_FF = 20.0       # fF, a control net along that row
+WIRE_GT_FF = 5.0     # fF, the top switch's gate, beside its driver
 LSW = 0.13           # um
 
 # Top plate to vcm: LV NMOS, 4 um: 4 kohm at ss_cold, so with vcm's source the top settles
@@ -145,6 +151,26 @@ def gates():
     g += [hv("XN1", "y", "a", "VSS", "n", 1), hv("XN2", "y", "b", "VSS", "n", 1),
           hv("XP1", "n1", "a", "VDDA", "p", 2), hv("XP2", "y", "b", "n1", "p", 2)]
     g.append(".ends cictherm_cdac_nor2")
+    g.append(".subckt cictherm_cdac_nand3 a b c y VDDA VSS k=1")
+    g += [hv("XN1", "y", "a", "n1", "n", 3), hv("XN2", "n1", "b", "n2", "n", 3),
+          hv("XN3", "n2", "c", "VSS", "n", 3),
+          hv("XP1", "y", "a", "VDDA", "p", 1), hv("XP2", "y", "b", "VDDA", "p", 1),
+          hv("XP3", "y", "c", "VDDA", "p", 1)]
+    g.append(".ends cictherm_cdac_nand3")
+    g.append("* y = not (a and b or c)")
+    g.append(".subckt cictherm_cdac_aoi21 a b c y VDDA VSS k=1")
+    g += [hv("XN1", "y", "a", "n1", "n", 2), hv("XN2", "n1", "b", "VSS", "n", 2),
+          hv("XN3", "y", "c", "VSS", "n", 1),
+          hv("XP1", "n2", "a", "VDDA", "p", 2), hv("XP2", "n2", "b", "VDDA", "p", 2),
+          hv("XP3", "y", "c", "n2", "p", 2)]
+    g.append(".ends cictherm_cdac_aoi21")
+    g.append("* y = not (a and b or c and d)")
+    g.append(".subckt cictherm_cdac_aoi22 a b c d y VDDA VSS k=1")
+    g += [hv("XN1", "y", "a", "n1", "n", 2), hv("XN2", "n1", "b", "VSS", "n", 2),
+          hv("XN3", "y", "c", "n3", "n", 2), hv("XN4", "n3", "d", "VSS", "n", 2),
+          hv("XP1", "n2", "a", "VDDA", "p", 2), hv("XP2", "n2", "b", "VDDA", "p", 2),
+          hv("XP3", "y", "c", "n2", "p", 2), hv("XP4", "y", "d", "n2", "p", 2)]
+    g.append(".ends cictherm_cdac_aoi22")
     g.append(".subckt cictherm_cdac_nor3 a b c y VDDA VSS k=1")
     g += [hv("XN1", "y", "a", "VSS", "n", 1), hv("XN2", "y", "b", "VSS", "n", 1),
           hv("XN3", "y", "c", "VSS", "n", 1),
@@ -170,18 +196,27 @@ def generate(alpha):
       f"--alpha {alpha:g}, do not edit")
     o(gates())
     o("")
-    o(".subckt cictherm_cdac VDDA VSS smpt smp act b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vbh vbl vcm top")
+    o(".subckt cictherm_cdac VDDA VSS smpt smp act chp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 "
+      "vbh vbl vcm top")
     o("")
     o("* ---- global control (HV logic) ----")
     o("Xg_actb act actb VDDA VSS cictherm_cdac_inv k=1                $ act inverted")
     o("Xg_x9 gbh9 gbl9 x9 VDDA VSS cictherm_cdac_nand2 k=1          $ x9 = an MSB B switch is on")
     o("Xg_gs act x9 gt gs VDDA VSS cictherm_cdac_nor3 k=2             $ gS: power-down switches, on once act, top and B9 are off")
     o("Xg_actd actb gs actd VDDA VSS cictherm_cdac_nor2 k=2          $ actd = act and gS off")
-    o("Xg_actdb actd actdb VDDA VSS cictherm_cdac_inv k=4            $ drives 13 gate inputs")
+    o("Xg_actdb actd actdb VDDA VSS cictherm_cdac_inv k=4            $ drives 14 gate inputs")
     o("Xg_smptb smpt smptb VDDA VSS cictherm_cdac_inv k=1")
     o("Xg_gt actdb smptb gt VDDA VSS cictherm_cdac_nor2 k=1          $ gT = actd and smpt: top on vcm")
-    o("Xg_trb actd smp trb VDDA VSS cictherm_cdac_nand2 k=4          $ trb = not (active and smp): track")
-    o("Xg_cv actdb smp cv VDDA VSS cictherm_cdac_nor2 k=4            $ cv = active and not smp: convert")
+    o("Xg_chpb chp chpb VDDA VSS cictherm_cdac_inv k=1              $ chp inverted")
+    o("Xg_trab actd smp chp trab VDDA VSS cictherm_cdac_nand3 k=4    $ trab = not (track and chp): A to VBH")
+    o("Xg_trbb actd smp chpb trbb VDDA VSS cictherm_cdac_nand3 k=4   $ trbb = not (track and not chp): B to VBH")
+    o("Xg_cvn actdb smp chp cvn VDDA VSS cictherm_cdac_nor3 k=4      $ cvn = convert and not chp")
+    o("Xg_cvc actdb smp chpb cvc VDDA VSS cictherm_cdac_nor3 k=4     $ cvc = convert and chp")
+    o("* wire loads: ESTIMATES until the DAC is drawn; the control nets run along the row of")
+    o(f"* eleven drivers, about {ROWLEN_UM:g} um of Metal2 at 0.1 fF/um")
+    for net in ("gs", "actd", "actdb", "chpb", "trab", "trbb", "cvn", "cvc"):
+        o(f"Cw_{net} {net} VSS {WIRE_FF:g}f")
+    o(f"Cw_gt gt VSS {WIRE_GT_FF:g}f                                        $ driver to the top switch")
     o("")
     o("* ---- top plate ----")
     o(mos("XT_vcm", "top", "gt", "vcm", "VSS", "sg13_lv_nmos", W_TOP, LSW,
@@ -192,8 +227,9 @@ def generate(alpha):
     o(mos("XT_vss", "top", "gs", "VSS", "VSS", "sg13_hv_nmos", W_TOPVSS, 0.45,
           "top at VSS in power-down; HV: 7 pA off while the top floats"))
     o("")
-    o("* ---- bits: B to VBH if v (track, bit set), to VBL if w (bit clear) ----")
-    o("* ---- A to VBH if cv and b, else VSS; break-before-make: each gate reads its partner's ----")
+    o("* ---- bits: u = not (convert and (b xor chp)); B to VBH if v, to VBL if w; A to VBH")
+    o("* if pa, else VSS; track: B on VBH and A on VSS, with chp A on VBH and B on VBL (trbb,")
+    o("* trab); break-before-make: each gate reads its partner's ----")
     bits = list(range(NBITS - 1, -1, -1)) + ["d"]
     for i in bits:
         dummy = i == "d"
@@ -202,34 +238,35 @@ def generate(alpha):
         kbh, kbl = kdrv(wbh), kdrv(wbl)
         nunits = 1 if dummy else 2 ** i
         if dummy:
-            o(f"* B dummy: 1 B unit ({cb*1e15:.1f} fF), switched as a bit with b = 0 "
-              "(the A dummy is tied to VSS)")
+            o(f"* B dummy: 1 B unit ({cb*1e15:.1f} fF), switched as a bit with b = 0")
+            o("* A dummy: on VSS under chp too; a bottom that never moves adds no charge")
         else:
             o(f"* bit {i}: {nunits} A unit(s) ({nunits*cu*1e15:.2f} fF), {nunits} B unit(s) "
               f"({nunits*cb*1e15:.1f} fF)")
         if dummy:
-            o(f"Xv{i} VDDA trb v{i} VDDA VSS cictherm_cdac_nand2 k=1      $ v = track")
+            o(f"Xu{i} cvc u{i} VDDA VSS cictherm_cdac_inv k=1              $ u of a bit with b = 0")
         else:
-            o(f"Xu{i} cv b{i} u{i} VDDA VSS cictherm_cdac_nand2 k=1")
-            o(f"Xv{i} u{i} trb v{i} VDDA VSS cictherm_cdac_nand2 k=1")
+            o(f"Xbn{i} b{i} bn{i} VDDA VSS cictherm_cdac_inv k=1")
+            o(f"Xu{i} cvn b{i} cvc bn{i} u{i} VDDA VSS cictherm_cdac_aoi22 k=1   $ b xor chp")
+        o(f"Xv{i} u{i} trbb v{i} VDDA VSS cictherm_cdac_nand2 k=1")
         o(f"Xw{i} v{i} actdb w{i} VDDA VSS cictherm_cdac_nor2 k=1")
         o(f"Xgbh{i} v{i} gbl{i} gbh{i} VDDA VSS cictherm_cdac_nand2 k={kbh}   $ H on only when L is off")
         o(f"Xgbl{i} w{i} gbh{i} gbl{i} VDDA VSS cictherm_cdac_nand2 k={kbl}   $ L on only when H is off")
         o(mos(f"XBH{i}", f"bb{i}", f"gbh{i}", "vbh", "VDDA", "sg13_lv_pmos", wbh, LSW,
-              f"{RON_UM['BH']/wbh:.0f} ohm at ss_cold"))
+              f"{RON_UM['BH']/wbh:.0f} ohm at ss_cold, {RON_HOT['BH']/wbh:.0f} hot"))
         o(mos(f"XBL{i}", f"bb{i}", f"gbl{i}", "vbl", "VDDA", "sg13_lv_pmos", wbl, LSW,
-              f"{RON_UM['BL']/wbl:.0f} ohm at ss_cold"))
+              f"{RON_UM['BL']/wbl:.0f} ohm at ss_cold, {RON_HOT['BL']/wbl:.0f} hot"))
         o(mos(f"XBS{i}", f"bb{i}", "gs", "VSS", "VSS", "sg13_hv_nmos", W_BVSS, 0.45,
               "power-down only"))
         if not dummy:
             wah, wan = swidth("AH", i), swidth("AN", i)
             kah, kan = kdrv(wah), kdrv(wan)
-            o(f"Xpa{i} u{i} gan{i} pa{i} VDDA VSS cictherm_cdac_nor2 k=1         $ A to VBH only when the NMOS is off")
+            o(f"Xpa{i} u{i} trab gan{i} pa{i} VDDA VSS cictherm_cdac_aoi21 k=1   $ A to VBH only when the NMOS is off")
             o(f"Xgap{i} pa{i} gap{i} VDDA VSS cictherm_cdac_inv k={kah}")
-            o(f"Xna{i} u{i} gap{i} nab{i} VDDA VSS cictherm_cdac_nand2 k=1       $ A to VSS only when the PMOS is off")
+            o(f"Xna{i} u{i} trab gap{i} nab{i} VDDA VSS cictherm_cdac_nand3 k=1  $ A to VSS only when the PMOS is off")
             o(f"Xgan{i} nab{i} gan{i} VDDA VSS cictherm_cdac_inv k={kan}")
             o(mos(f"XAH{i}", f"a{i}", f"gap{i}", "vbh", "VDDA", "sg13_lv_pmos", wah, LSW,
-                  f"{RON_UM['AH']/wah:.0f} ohm at ss_cold"))
+                  f"{RON_UM['AH']/wah:.0f} ohm at ss_cold, {RON_HOT['AH']/wah:.0f} hot"))
             o(mos(f"XAN{i}", f"a{i}", f"gan{i}", "VSS", "VSS", "sg13_lv_nmos", wan, LSW,
                   f"{RON_UM['AN']/wan:.0f} ohm at ss_cold"))
         o("")

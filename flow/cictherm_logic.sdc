@@ -27,18 +27,18 @@ set_false_path -hold -from $async_in
 set_input_delay -clock clk -clock_fall -max 150 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports cmp]
 
-# SoC side: reset release and trim words from clk registers
-set soc_in [get_ports {rst_n trim_gain[*] trim_offset[*]}]
+# SoC side: reset release, mode pin and trim words from clk registers
+set soc_in [get_ports {rst_n prec trim_gain_s[*] trim_offset_s[*] trim_gain_p[*] trim_offset_p[*]}]
 set_input_delay -clock clk -max 100 $soc_in
 set_input_delay -clock clk -min 0 $soc_in
 
-# SoC side: code, done, temp, temp_valid into clk registers
-set soc_out [get_ports {code[*] done temp[*] temp_valid}]
+# SoC side: code, frac, done, temp, temp_valid into clk registers
+set soc_out [get_ports {code[*] frac[*] done temp[*] temp_valid}]
 set_output_delay -clock clk -max 100 $soc_out
 set_output_delay -clock clk -min 0 $soc_out
 
-# analog side, rising edge: array drivers within 50 ns of the edge
-set ana_out [get_ports {act smp b[*]}]
+# analog side, rising edge: array drivers, front-end switches and off within 50 ns
+set ana_out [get_ports {act smp b[*] chp swp pg[*] off}]
 set_output_delay -clock clk -max 450 $ana_out
 set_output_delay -clock clk -min 0 $ana_out
 

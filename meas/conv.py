@@ -13,13 +13,15 @@ from meas.waveform import WaveformError, first_crossing, read_wrdata, value_at
 
 VECTORS = ["en", "done", "c9", "c8", "c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0",
            "i_vdda", "vdda", "smp", "smpt", "act", "bias_ok", "top", "vcm", "vbh", "vbl",
-           "vh", "i_fe"]
+           "vh", "i_fe", "off"]
 
 N_BITS = 10
 T_CLK = 500e-9
 CPB = 2
 T_SAMPLE_IN_BIT = 0.70e-6   # top plate read 50 ns before the strobe rises
 VALID_LSB = 1.0             # valid: within 1 LSB of floor(1024 mu) (R17)
+T_OFF_FROM = 2e-6           # analog current after done: averaged from done + 2 us
+T_OFF_SPAN = 1e-6           # over 1 us
 
 _trapezoid = getattr(np, "trapezoid", None) or getattr(np, "trapz")
 
@@ -154,6 +156,19 @@ def analyse(wave_path, run_text, cells_text, vdd, vddd):
     residue = value_at(t, w["top"], t_res) - value_at(t, w["vh"], t_res)
     fig["frac_code"] = cd.fractional_code(code, residue, a)
     fig["frac_err_lsb"] = abs(fig["frac_code"] - 1024 * mu)
+    # unclamped: a residue read with the analog off lands far outside the code (R23)
+    fig["residue_lsb"] = -residue / a
+    fig["frac_raw_err_lsb"] = abs(code - residue / a - 1024 * mu)
+
+    # the analog off two cycles after done, and its current from done + 2 us on
+    t_last = t[-1]
+    try:
+        fig["t_off_us"] = (first_crossing(t, w["off"], vdd / 2, after=t_done) - t_done) * 1e6
+    except WaveformError:
+        fig["t_off_us"] = -1.0
+    if t_last >= t_done + T_OFF_FROM + T_OFF_SPAN - 1e-9:
+        sel = (t >= t_done + T_OFF_FROM) & (t <= t_done + T_OFF_FROM + T_OFF_SPAN)
+        fig["i_off_na"] = float(_trapezoid(-w["i_vdda"][sel], t[sel]) / T_OFF_SPAN) * 1e9
 
     valid = abs(code - ideal) <= VALID_LSB
     fig["valid"] = 1 if valid else 0

@@ -1,10 +1,11 @@
-"""Two-point trim: temperature = gain * code + offset, fitted at two temperatures."""
+"""Two-point trim: temperature = gain * (code + frac/16) + offset, fitted at two temperatures."""
 from __future__ import annotations
 
 import math
 
 T_TRIM = (27.0, 85.0)  # trim temperatures, C
 CODE_BITS = 10
+FRAC_BITS = 4  # the precision mode's mean, sixteenths of a code
 GAIN_BITS, GAIN_FRAC = 16, 14  # unsigned, 2^-14 C a code
 OFFSET_BITS, OFFSET_FRAC = 16, 6  # signed, 2^-6 C
 TEMP_BITS, TEMP_FRAC = 12, 4  # signed, 2^-4 C
@@ -27,17 +28,21 @@ def _half_up(x):
     return math.floor(x + 0.5)
 
 
-def words(code_27, code_85):
-    """Gain and offset words of cictherm_trim for codes at 27 and 85 C: means of the
-    sensor's integer output codes (a bench's fractional code, about 1024 mu, is half a code
-    higher).
+def words(code_27, code_85, prec=False):
+    """Gain and offset words of cictherm_trim for codes at 27 and 85 C, one pair a mode.
+
+    Single mode (prec false): means of the sensor's integer output codes (a bench's
+    fractional code, about 1024 mu, is half a code higher). Precision mode (prec true): the
+    sensor's own readings code + frac/16, each a mean of 18 integer codes to 1/16 code, or
+    means of several such readings.
 
     The offset is fitted with the gain word's own gain, through the middle of the two points.
     """
     t_a, t_b = T_TRIM
+    c_max = 2 ** CODE_BITS - 1 + (1 - 2.0 ** -FRAC_BITS if prec else 0.0)
     for name, c in (("code_27", code_27), ("code_85", code_85)):
-        if not 0.0 <= c <= 2 ** CODE_BITS - 1:
-            raise TrimWordError(f"{name} = {c} is outside the code range 0 to {2 ** CODE_BITS - 1}")
+        if not 0.0 <= c <= c_max:
+            raise TrimWordError(f"{name} = {c} is outside the code range 0 to {c_max:.10g}")
     gain, _ = fit(code_27, t_a, code_85, t_b)
     g_max = 2 ** GAIN_BITS - 1
     g = _half_up(gain * 2 ** GAIN_FRAC)
@@ -56,9 +61,11 @@ def words(code_27, code_85):
     return g, o
 
 
-def apply(code, gain_word, offset_word):
-    """Temperature word of cictherm_trim (signed, 2^-4 C): rounded half up, saturated."""
+def apply(code, gain_word, offset_word, frac=0):
+    """Temperature word of cictherm_trim (signed, 2^-4 C) for code + frac/16 with the
+    mode's pair of words: rounded half up, saturated. frac is 0 in single mode."""
     limits = (("code", code, 0, 2 ** CODE_BITS - 1),
+              ("frac", frac, 0, 2 ** FRAC_BITS - 1),
               ("gain_word", gain_word, 0, 2 ** GAIN_BITS - 1),
               ("offset_word", offset_word, -(2 ** (OFFSET_BITS - 1)), 2 ** (OFFSET_BITS - 1) - 1))
     for name, v, lo, hi in limits:
@@ -66,10 +73,21 @@ def apply(code, gain_word, offset_word):
             raise TypeError(f"{name} must be an integer, not {v!r}")
         if not lo <= v <= hi:
             raise TrimWordError(f"{name} = {v} is outside {lo} to {hi}")
-    shift = GAIN_FRAC - TEMP_FRAC
-    total = code * gain_word + (offset_word << (GAIN_FRAC - OFFSET_FRAC))  # 2^-14 C
+    prod_frac = GAIN_FRAC + FRAC_BITS
+    shift = prod_frac - TEMP_FRAC
+    total = ((code << FRAC_BITS) + frac) * gain_word \
+        + (offset_word << (prod_frac - OFFSET_FRAC))  # 2^-18 C
     t = (total + (1 << (shift - 1))) >> shift  # half up: >> floors
     return min(max(t, -(2 ** (TEMP_BITS - 1))), 2 ** (TEMP_BITS - 1) - 1)
+
+
+def temp_word(code, frac, prec, single, precision):
+    """cictherm_trim as wired: the pair (gain_word, offset_word) of the mode that the
+    SAR took (prec_q) applied to code + frac/16."""
+    gain_word, offset_word = precision if prec else single
+    if not prec and frac != 0:
+        raise ValueError(f"frac = {frac} in single mode, where the SAR reports 0")
+    return apply(code, gain_word, offset_word, frac)
 
 
 def temp_c(temp_word):

@@ -1,33 +1,45 @@
-// cictherm_trim: companion trim logic, temperature = gain * code + offset
+// cictherm_trim: companion trim logic, temperature = gain * (code + frac/16) + offset
 module cictherm_trim #(
     parameter int N_BITS = 10,
+    parameter int FB     = 4,   // fraction bits of the precision mode's mean
     parameter int GW     = 16,  // gain word: unsigned, 2^-14 C per code (0 to 4 C/code)
     parameter int OW     = 16,  // offset word: signed, 2^-6 C (+-512 C)
     parameter int TW     = 12   // temperature: signed, 2^-4 C (-128 to 127.9375 C)
 ) (
     input  logic                 clk,
-    input  logic                 rst_n,        // asynchronous clear, active low
-    input  logic                 done,         // from cictherm_sar: code valid
+    input  logic                 rst_n,          // asynchronous clear, active low
+    input  logic                 done,           // from cictherm_sar: code valid
+    input  logic                 prec,           // cictherm_sar's prec_q: word pair
     input  logic [N_BITS-1:0]    code,
-    input  logic [GW-1:0]        trim_gain,    // static word
-    input  logic signed [OW-1:0] trim_offset,  // static word
-    output logic signed [TW-1:0] temp,         // held until the next conversion
+    input  logic [FB-1:0]        frac,           // 0 in single mode
+    input  logic [GW-1:0]        trim_gain_s,    // static words, single mode
+    input  logic signed [OW-1:0] trim_offset_s,
+    input  logic [GW-1:0]        trim_gain_p,    // static words, precision mode
+    input  logic signed [OW-1:0] trim_offset_p,
+    output logic signed [TW-1:0] temp,           // held until the next conversion
     output logic                 temp_valid
 );
 
-  localparam int GF = 14;                 // gain fraction bits
+  localparam int GF = 14 + FB;            // product fraction bits
   localparam int OF = 6;                  // offset fraction bits
   localparam int TF = 4;                  // temperature fraction bits
-  localparam int PW = N_BITS + GW + 2;    // product, sign and carry
+  localparam int CW = N_BITS + FB;        // code with its fraction
+  localparam int PW = CW + GW + 2;        // product, sign and carry
   localparam int SH = GF - TF;            // product to temperature shift
 
-  // ---- gain * code + offset, in 2^-GF C ----
+  // ---- the mode's word pair ----
+  logic [GW-1:0]        gain;
+  logic signed [OW-1:0] offset;
+  assign gain   = prec ? trim_gain_p : trim_gain_s;
+  assign offset = prec ? trim_offset_p : trim_offset_s;
+
+  // ---- gain * (code + frac/16) + offset, in 2^-GF C ----
   localparam logic signed [PW-1:0] HALF = PW'(1) <<< (SH - 1);
-  logic [N_BITS+GW-1:0] uprod;
+  logic [CW+GW-1:0] uprod;
   logic signed [PW-1:0] prod, off, sum, rnd;
-  assign uprod = code * trim_gain;
+  assign uprod = {code, frac} * gain;
   assign prod  = $signed({2'b00, uprod});
-  assign off   = PW'(trim_offset) <<< (GF - OF);  // sign-extended
+  assign off   = PW'(offset) <<< (GF - OF);  // sign-extended
   assign sum   = prod + off;
   assign rnd   = (sum + HALF) >>> SH;  // round half up
 

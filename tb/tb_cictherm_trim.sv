@@ -8,15 +8,20 @@ module tb_cictherm_trim;
   logic clk_run = 1'b1;
   logic rst_n = 1'b1;
   logic done = 1'b0;
+  logic prec = 1'b0;
   logic [9:0] code = '0;
-  logic [15:0] gain = '0;
+  logic [3:0] frac = '0;
+  logic [15:0] gain = '0;             // the single mode's pair
   logic signed [15:0] offset = '0;
+  logic [15:0] gain_p = '0;           // the precision mode's pair
+  logic signed [15:0] offset_p = '0;
   wire signed [11:0] temp;
   wire temp_valid;
 
   cictherm_trim dut (
-      .clk(clk), .rst_n(rst_n), .done(done), .code(code),
-      .trim_gain(gain), .trim_offset(offset),
+      .clk(clk), .rst_n(rst_n), .done(done), .prec(prec), .code(code), .frac(frac),
+      .trim_gain_s(gain), .trim_offset_s(offset),
+      .trim_gain_p(gain_p), .trim_offset_p(offset_p),
       .temp(temp), .temp_valid(temp_valid)
   );
 
@@ -34,11 +39,12 @@ module tb_cictherm_trim;
     if (clk_run) clk = ~clk;
   end
 
-  // ---- reference: real-valued gain*code + offset, in 1/16 C, half up, saturated ----
-  function automatic int ref_temp(input int c, input int g, input int o);
+  // ---- reference: real-valued gain*(code + frac/16) + offset, in 1/16 C, half up,
+  // saturated ----
+  function automatic int ref_temp(input int c, input int g, input int o, input int f = 0);
     real x;
     int t;
-    x = real'(g) / 16384.0 * real'(c) + real'(o) / 64.0;
+    x = real'(g) / 16384.0 * (real'(c) + real'(f) / 16.0) + real'(o) / 64.0;
     t = int'($floor(16.0 * x + 0.5));
     if (t > 2047) t = 2047;
     if (t < -2048) t = -2048;
@@ -63,7 +69,9 @@ module tb_cictherm_trim;
 
   always @(posedge clk) begin
     if (rst_n) begin
-      if (done && !done_seen) exp_temp = ref_temp(int'(code), int'(gain), int'(offset));
+      if (done && !done_seen)
+        exp_temp = prec ? ref_temp(int'(code), int'(gain_p), int'(offset_p), int'(frac))
+                        : ref_temp(int'(code), int'(gain), int'(offset), int'(frac));
       exp_valid = done && done_seen;
       done_seen = done;
     end
@@ -71,43 +79,54 @@ module tb_cictherm_trim;
     if (checking) begin
       if ($isunknown({temp, temp_valid})) fail("temp or temp_valid is X or Z");
       else if (int'(temp) != exp_temp)
-        fail($sformatf("temp %0d, expected %0d (code %0d gain %0d offset %0d)",
-                       temp, exp_temp, code, gain, offset));
+        fail($sformatf("temp %0d, expected %0d (code %0d frac %0d prec %b)",
+                       temp, exp_temp, code, frac, prec));
       if (temp_valid !== exp_valid)
         fail($sformatf("temp_valid %b, expected %b", temp_valid, exp_valid));
     end
   end
 
   // ---- helpers ----
-  // one result as the SAR gives it: code and done change together just after an edge
-  task automatic result(input int c, input int g, input int o, input string tag);
+  // one result as the SAR gives it: code, frac and done change together just after an
+  // edge, prec (the SAR's prec_q) is set since en rose; the mode's pair holds g and o,
+  // the other pair their complements
+  task automatic result_m(input int c, input int f, input bit p, input int g, input int o,
+                          input string tag);
     int want;
-    want = ref_temp(c, g, o);
-    gain = 16'(g);
-    offset = 16'(o);
+    want = ref_temp(c, g, o, f);
+    prec = p;
+    {gain, offset, gain_p, offset_p} = p ? {~16'(g), ~16'(o), 16'(g), 16'(o)}
+                                         : {16'(g), 16'(o), ~16'(g), ~16'(o)};
     @(posedge clk);
     #(0.1 * TCLK);
     code = 10'(c);
+    frac = 4'(f);
     done = 1'b1;
     @(posedge clk);
     #2;
     cases++;
     if (int'(temp) != want || temp_valid)
-      fail($sformatf("%s: code %0d gain %0d offset %0d gave %0d/%b, expected %0d/0",
-                     tag, c, g, o, temp, temp_valid, want));
+      fail($sformatf("%s: code %0d + %0d/16 prec %b gain %0d offset %0d gave %0d/%b, expected %0d/0",
+                     tag, c, f, p, g, o, temp, temp_valid, want));
     @(posedge clk);
     #2;
     if (!temp_valid || int'(temp) != want) fail({tag, ": temp_valid not set on the next edge"});
-    // en falls between edges: done and code clear, the words may change
+    // en falls between edges: done, code, frac and prec clear, the words may change
     #(0.3 * TCLK);
     done = 1'b0;
     code = '0;
-    gain = ~gain;
-    offset = ~offset;
+    frac = '0;
+    prec = 1'b0;
+    {gain, offset, gain_p, offset_p} = ~{gain, offset, gain_p, offset_p};
     @(posedge clk);
     #2;
     if (temp_valid) fail({tag, ": temp_valid still high after done fell"});
     if (int'(temp) != want) fail({tag, ": temp not held after done fell"});
+  endtask
+
+  // single mode: frac 0, the single pair
+  task automatic result(input int c, input int g, input int o, input string tag);
+    result_m(c, 0, 1'b0, g, o, tag);
   endtask
 
   // xorshift32, so that every simulator draws the same cases
@@ -120,50 +139,68 @@ module tb_cictherm_trim;
   endfunction
 
   // ---- the SAR and the trim together, as in the system ----
-  logic en = 1'b0, bias_ok = 1'b0, cmp = 1'b0;
-  wire act, smpt, smp, prst, strb, sdone;
+  logic en = 1'b0, bias_ok = 1'b0, cmp = 1'b0, sprec = 1'b0;
+  wire act, smpt, smp, prst, strb, schp, sswp, soff, sdone, sprec_q;
   wire [9:0] b, scode;
+  wire [8:0] spg;
+  wire [3:0] sfrac;
   wire signed [11:0] stemp;
   wire stemp_valid;
   real mu = 0.4;
+  real e_grp = 0.0;  // npn groups: P as the I side reads e_grp LSB high, Q as low
 
   cictherm_sar sar (
-      .clk(clk), .en(en), .bias_ok(bias_ok), .cmp(cmp),
+      .clk(clk), .en(en), .bias_ok(bias_ok), .cmp(cmp), .prec(sprec),
       .act(act), .smpt(smpt), .smp(smp), .b(b), .prst(prst), .strb(strb),
-      .code(scode), .done(sdone)
+      .chp(schp), .swp(sswp), .pg(spg), .off(soff),
+      .code(scode), .frac(sfrac), .done(sdone), .prec_q(sprec_q)
   );
   cictherm_trim sys_trim (
-      .clk(clk), .rst_n(rst_n), .done(sdone), .code(scode),
-      .trim_gain(16'd12536), .trim_offset(-16'sd17711),
+      .clk(clk), .rst_n(rst_n), .done(sdone), .prec(sprec_q), .code(scode), .frac(sfrac),
+      .trim_gain_s(16'd12536), .trim_offset_s(-16'sd17711),
+      .trim_gain_p(16'd12544), .trim_offset_p(-16'sd17650),
       .temp(stemp), .temp_valid(stemp_valid)
   );
+  // top plate b - x LSB, complemented under chop
   always @(posedge strb or negedge en) begin
     if (!en) cmp <= 1'b0;
-    else cmp <= (real'(b) > 1024.0 * mu);
+    else cmp <= ((schp ? -1.0 : 1.0) * (real'(b) - 1024.0 * mu - (sswp ? -e_grp : e_grp)) > 0.0);
   end
 
-  task automatic system_conversion(input real m);
-    int want_code, want;
+  // mode p taken when en rises; the pin moves to pin_late once the SAR has taken it
+  int fracs_seen = 0;
+  task automatic system_conversion(input real m, input bit p = 1'b0, input bit pin_late = p);
+    int want_code, want, want16, sum;
     int n = 0;
     mu = m;
-    want_code = int'($floor(1024.0 * m));
-    want = ref_temp(want_code, 12536, -17711);
+    sum = 0;
+    for (int jj = 0; jj < 18; jj++)
+      sum += (jj % 2 == 0) ? int'($floor(1024.0 * m + e_grp))
+                           : int'($ceil(1024.0 * m - e_grp)) - 1;
+    want16 = p ? (16 * sum + 9) / 18 : 16 * int'($floor(1024.0 * m + e_grp));
+    want_code = want16 / 16;
+    want = p ? ref_temp(want_code, 12544, -17650, want16 % 16)
+             : ref_temp(want_code, 12536, -17711);
     en = 1'b0;
     bias_ok = 1'b0;
+    sprec = p;
     #(3 * TCLK);
     en = 1'b1;
     #(1000.0);
     bias_ok = 1'b1;
-    while (!stemp_valid && n < 100) begin
+    repeat (4) @(posedge clk);
+    sprec = pin_late;
+    while (!stemp_valid && n < 600) begin
       @(posedge clk);
       n++;
     end
     #2;
     cases++;
-    if (!stemp_valid) fail($sformatf("system mu %0.4f: no temp_valid within 100 cycles", m));
-    else if (int'(scode) != want_code || int'(stemp) != want)
-      fail($sformatf("system mu %0.4f: code %0d temp %0d, expected %0d and %0d",
-                     m, scode, stemp, want_code, want));
+    if (sfrac != 0) fracs_seen++;
+    if (!stemp_valid) fail($sformatf("system mu %0.4f: no temp_valid within 600 cycles", m));
+    else if (int'({scode, sfrac}) != want16 || int'(stemp) != want)
+      fail($sformatf("system mu %0.4f prec %b: code %0d + %0d/16 temp %0d, expected %0d + %0d/16 and %0d",
+                     m, p, scode, sfrac, stemp, want16 / 16, want16 % 16, want));
     // held through en low, until the next conversion
     en = 1'b0;
     #(4 * TCLK);
@@ -293,12 +330,64 @@ module tb_cictherm_trim;
     cases++;
     if (int'(temp) != ref_temp(30, 16384, 64)) fail("a done pulse between edges loaded temp");
 
-    // the SAR's done and code into the trim
+    // ---- precision mode: fractional codes, the second pair ----
+    foreach (codes[i])
+      foreach (gains[j])
+        foreach (offs[k]) begin
+          int f;
+          f = (i + j + k) % 4 == 0 ? 0 : (i + j + k) % 4 == 1 ? 1 : (i + j + k) % 4 == 2 ? 8 : 15;
+          result_m(codes[i], f, 1'b1, gains[j], offs[k], "precision edge");
+        end
+    // ties and the ends of the range with a fraction, each worked by hand (1/16 C)
+    result_m(0, 1, 1'b1, 8192, 0, "a sixteenth at 0.5 C a code: +0.5 rounds up to 1");
+    result_m(0, 1, 1'b1, 8192, -1, "+0.25 rounds to 0");
+    result_m(0, 1, 1'b1, 8192, -4, "-0.5 rounds up to 0");
+    result_m(0, 3, 1'b1, 8192, -8, "1.5 - 2 = -0.5 rounds up to 0");
+    result_m(0, 15, 1'b1, 8192, -12, "7.5 - 3 = 4.5 rounds up to 5");
+    result_m(1, 8, 1'b1, 1, 0, "1.5 x 2^-14 C rounds to 0");
+    result_m(400, 8, 1'b1, 16384, -25600, "400.5 - 400 = 0.5 C is 8");
+    result_m(1023, 15, 1'b1, 65535, 32767, "largest sum saturates at 2047");
+    result_m(1023, 15, 1'b1, 65535, -32768, "largest product and most negative offset");
+    result_m(0, 15, 1'b1, 0, -32768, "gain 0: offset only, saturates at -2048");
+    // the same code and words in both modes: the mode picks the pair
+    result_m(397, 0, 1'b0, 12537, -17724, "single pair");
+    result_m(397, 0, 1'b1, 12537, -17724, "precision pair");
+
+    // random words, codes and fractions over the whole range (fixed seed, fixed count)
+    for (int i = 0; i < 1500; i++) begin
+      int c, f, g, o;
+      c = int'(draw() % 1024);
+      f = int'(draw() % 16);
+      g = int'(draw() % 65536);
+      o = int'(draw() % 65536) - 32768;
+      result_m(c, f, 1'b1, g, o, $sformatf("precision random %0d", i));
+    end
+    // random near a sensor's trim, the mode drawn too
+    for (int i = 0; i < 1500; i++) begin
+      int c, f, g, o;
+      bit p;
+      p = 1'(draw() % 2);
+      c = 250 + int'(draw() % 300);
+      f = p ? int'(draw() % 16) : 0;
+      g = 9830 + int'(draw() % 4916);
+      o = -20480 + int'(draw() % 7681);
+      result_m(c, f, p, g, o, $sformatf("random trim, mode %b, %0d", p, i));
+    end
+
+    // the SAR's done, code and frac into the trim, in both modes
     system_conversion(0.3878);
     system_conversion(0.3149);
     system_conversion(0.4620);
     system_conversion(0.0);
     system_conversion(0.99999);
+    e_grp = 0.55;
+    system_conversion(0.3878, 1'b1);
+    system_conversion(0.42071, 1'b1);
+    system_conversion(0.4620, 1'b0);
+    // the pin moves after the SAR took it: the trim keeps the mode of the codes
+    system_conversion(0.40133, 1'b1, 1'b0);
+    system_conversion(0.40133, 1'b0, 1'b1);
+    if (fracs_seen == 0) fail("system: no precision run gave a fraction");
 
     $display("trim_cases = %0d", cases);
     $display("failures = %0d", failures);

@@ -18,32 +18,37 @@ stock OpenROAD flow. The cictherm datasheet is in doc/.
 ## Block diagram
 
 ```
- en ──────────────┬───────────────────────────────────────────────────────────┐
-                  │                                             clk 2 MHz ──┐ │
- ┌────────────────▼─┐ vbp  ┌────────────────┐ vbh,vbl ┌──────────────────┐  │ │
- │ cictherm_bias    ├──┬──►│ cictherm_fe    ├────────►│ cictherm_cdac    │  │ │
- │ delta-Vgs PTAT   │  │   │ 10 + 10 npn13G2│   vcm   │ A + B arrays,    │  │ │
- │ core on rppd,    │  │   │ at I and 8I    │ ┌──────►│ switches, drivers│  │ │
- │ start-up, bias_ok│  │   └────────────────┘ │       └────────┬─────────┘  │ │
- └────────┬─────────┘  │ vbp,vbn ┌────────────┴──┐       top   ▼            │ │
-   bias_ok│            ├────────►│ cictherm_vcm  ├──►┌──────────────────┐   │ │
-          │            └────────────────────────────►│ cictherm_comp    │   │ │
-          │                                           │ held vcm, preamp,│   │ │
-          │     act smpt smp b[9:0] prst strb ▲       │ StrongARM, latch │   │ │
-          │    ┌──────────────────────────────┴───┐   └────────┬─────────┘   │ │
-          └───►│ cictherm_sar (SystemVerilog;      │◄──── cmp ──┘             │ │
-               │ d_cosim + Verilator in ngspice)   │◄─────────────────────────┘ │
-               └────────────────┬─────────────────┘◄──────────────────────────┘
-                                ▼ code[9:0], done
+ en ──────┬───────────────────────────────────────────────────────────────┐
+          ▼ aen = en and not off (VDDA gates): the en pin of bias, vcm,   │
+ ┌──────────────────┐ comp    ┌────────────────┐ vbh,vbl ┌──────────────┐ │
+ │ cictherm_bias    ├──┬─────►│ cictherm_fe    ├────────►│ cictherm_cdac│ │
+ │ delta-Vgs PTAT   │  │ vbp  │ npn groups P, Q│   vcm   │ A + B arrays,│ │
+ │ core on rppd,    │  │      │ 9 source units,│ ┌──────►│ drivers; chp │ │
+ │ start-up, bias_ok│  │      │ their switches │ │       └──────┬───────┘ │
+ └────────┬─────────┘  │      └───────▲────────┘ │          top ▼         │
+   bias_ok│            │ vbp,vbn ┌────┴──────────┴┐   ┌──────────────────┐│
+          │            ├────────►│ cictherm_vcm   ├──►│ cictherm_comp    ││
+          │            └───────────────│────────────►│ held vcm, preamp,││
+          │           pg[8:0], swp ────┘             │ StrongARM, latch ││
+          │      act smpt smp b[9:0] chp prst strb   └────────┬─────────┘│
+          │      off ▲                                        │ cmp      │
+          │    ┌─────┴────────────────────────────┐           │          │
+          └───►│ cictherm_sar (SystemVerilog;     │◄──────────┘          │
+   prec ──────►│ d_cosim + Verilator in ngspice)  │◄──── clk 2 MHz       │
+               └────────────────┬─────────────────┘◄─────────────────────┘
+                                ▼ code[9:0], frac[3:0], done
 ```
 
 | port | dir | what |
 |---|---|---|
 | VDDA, VSS | supply | 1.14 to 1.26 V, every analog block and the switch drivers |
 | VDDD | supply | the logic |
-| en | in | asynchronous: starts the bias directly and clears the logic |
+| en | in | asynchronous: starts the bias directly (through aen) and clears the logic |
 | clk | in | 2 MHz |
-| code[9:0], done | out | code = floor(1024 mu); done rises once per enable and holds, with the code, until en falls |
+| prec | in | static, taken when en rises: 0 one conversion, 1 the precision mode (18 conversions with the npn groups swapped, the I-side unit rotated and the DAC complemented, their mean) |
+| code[9:0], done | out | code = floor(1024 mu), or in the precision mode the integer part of the mean; done rises once per enable and holds, with code and frac, until en falls |
+| frac[3:0] | out | the precision mode's sixteenths of the mean; 0 in single mode |
+| aen (inside) | | the analog part's enable, en and not off, formed at VDDA; off is done delayed by two clocks, so the analog part is off 1 us after done |
 
 en must rise only once VDDA is inside 1.14 to 1.26 V. With en tied high on a rising
 supply, the one conversion of that enable runs as soon as the bias is up, near 0.94 V,

@@ -5,7 +5,7 @@ three sign-off corners (tt; ss, 1.14 V, -40 C; ff, 1.26 V, 85 C) do not reach: s
 cold and fast and hot at both supply ends, sf and fs at both temperature ends, and the
 passives against the transistors. The corners are in
 `signoff/crossings/cictherm_crossings.toml`; `make crossings` runs them all outside CI.
-Every run below was made on 2026-12-25 with the circuits of this issue (extracted front
+Every run below was made on 2026-12-25 with the circuits of commit cefac7b (extracted front
 end; the front-end runs with the DAC at alpha 8.0, the others at 7.8), each by the command
 named with it.
 
@@ -84,9 +84,15 @@ npn (xb.xqr): ss_cold and ss_cold_hi at 1.14 V (one case), fs_cold at 1.26 V, ss
 1.26 V. With abstol 1e-13 and chgtol 1e-16 in the comp deck, `signoff sim
 signoff/crossings/cictherm_crossings.toml comp --corner ss_cold,fs_cold,ss_bcs --at
 vdd=1.14,1.26 --samples 0` completes and meets every row at ss_cold and fs_cold; at
-ss_bcs, 1.26 V the deck's first operating point still fails (gmin and source stepping,
-then the transient operating point), so that case has no figure. It is listed in
-signoff/pending.
+ss_bcs, 1.26 V the deck's DC sweep still failed (gmin and source stepping, then the
+transient operating point), so that case had no figure.
+
+Since then the comparator's stand-ins carry `rshunt` of 1 Tohm on every node, and each
+operating point of the deck converges directly. `signoff sim
+signoff/crossings/cictherm_crossings.toml comp --corner ss_bcs --schematic` (2026-12-25,
+the comparator as in commit 199a92b) meets every comp row at both supply ends: gain 13.82
+to 13.97, gain at the strobe 11.5 to 11.6, smallest |Vds| 6.71 kT/q, dec_ok 1, threshold shift
+-2.22 to -2.30 uV, with no transient operating point in either log.
 
 ## DAC (cdac)
 

@@ -47,19 +47,25 @@ parameters from block simulations at the same corner and mismatch sample), or **
 |---|---|---|
 | VDDA, VSS | supply | 1.14 to 1.26 V: every analog block and the DAC's switch drivers |
 | VDDD | supply | the logic |
-| en | in | high runs one conversion; asynchronous: it starts the bias and, low, clears the logic |
+| en | in | high runs one reading; asynchronous: it starts the bias and, low, clears the logic |
 | clk | in | 2 MHz, at the VDDD level |
-| code[9:0] | out | floor(1024 mu), valid while done is high |
-| done | out | rises once per enable, holds with the code until en falls |
+| prec | in | static, at the VDDD level, taken at the second clock after en rises: 0 one conversion, 1 the precision mode (18 conversions, their mean); a change while en is high waits for the next enable |
+| code[9:0] | out | single mode: floor(1024 mu); precision mode: the integer part of the mean of 18 codes; valid while done is high |
+| frac[3:0] | out | precision mode: the mean's sixteenths (rounded half up); 0 in single mode |
+| done | out | rises once per enable, holds with code and frac until en falls |
+
+Inside the macro the logic also drives `off`, done delayed by two clocks, and the analog
+part forms its enable `aen` = en and not off at VDDA: 1 us after done the analog part is
+off and draws only leakage while en stays high.
 
 cictherm_trim, beside the sensor in the SoC's logic:
 
 | pin | direction | description |
 |---|---|---|
 | clk, rst_n | in | the sensor's clock; asynchronous clear, active low |
-| done, code[9:0] | in | from the sensor |
-| trim_gain[15:0] | in | static, unsigned, 2^-14 C per code (0 to 4 C per code) |
-| trim_offset[15:0] | in | static, signed, 2^-6 C (-512 to 511.98 C) |
+| done, code[9:0], frac[3:0], prec | in | from the sensor (prec as the sensor took it for this enable) |
+| trim_gain_s[15:0], trim_gain_p[15:0] | in | static, unsigned, 2^-14 C per code (0 to 4 C per code); _s for single mode, _p for the precision mode |
+| trim_offset_s[15:0], trim_offset_p[15:0] | in | static, signed, 2^-6 C (-512 to 511.98 C); _s and _p as above |
 | temp[11:0] | out | signed, 2^-4 C, -128 to 127.9375 C, saturated at both ends; loaded on done's rising edge and held |
 | temp_valid | out | one clock after temp loads, until done falls |
 
@@ -72,7 +78,14 @@ cictherm_trim, beside the sensor in the SoC's logic:
 | TRACK | 8 | top plate on vcm, B bottoms on VBH, held vcm follows vcm |
 | HOLD | 1/2 | the top plate and the held vcm open half a cycle before any bottom plate moves |
 | CONVERT | 10 x 2 | MSB first; the preamp is reset for the first 250 ns of a bit and the latch strobed in its last 250 ns |
-| DONE | until en falls | done high, code held |
+| DONE | until en falls | done high, code held; 2 clocks after done the analog part turns off |
+
+In the precision mode the 18 conversions follow one another: after a conversion's last
+decision the next TRACK starts at once (28 clocks a conversion). Conversion j puts PMOS
+unit j mod 9 on the I side and sets swp = chp = j mod 2: every odd conversion swaps the
+two npn groups and complements the DAC, and the logic inverts its decisions. A 7-clock
+divider forms the mean after the last conversion, so done rises 33 + 17 x 28 + 7 = 516
+clocks (258 us) after en and bias_ok are both high, against 33 clocks in single mode.
 
 From en rising to done, the nine whole-circuit runs (three corners, each at -40, 27 and
 85 C; extracted) take 19.25 to 20.75 us, the longest at ss_cold; the limit is 30 us.

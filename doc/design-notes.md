@@ -244,7 +244,7 @@ vdd=1.14,1.26`, the same with `--samples 10` at ff_hot, 1.14 V, and the crossing
 
 Run: `make ramp` (`signoff sim signoff/crossings/cictherm_crossings.toml ramp --corner tt`,
 16 CPU-minutes), the whole circuit with the extracted front end, the DAC at alpha 7.8 and
-the bias of this issue; VDDA and en ramp together from 0 to 1.2 V in 200 us.
+the bias with its injector and clamp as drawn then; VDDA and en ramp together from 0 to 1.2 V in 200 us.
 - **The conversion of that enable runs below the supply range.** bias_ok rose at
   156.4 us with VDDA at 0.94 V, tracking began at 0.95 V and done rose at 172.8 us with
   VDDA at 1.04 V, below the 1.14 V floor. The code held was 396 for 1024 mu = 397.7 at
@@ -281,7 +281,7 @@ Runs: `signoff sim signoff/cictherm.toml vcmstab|comp|noise|conv --corner tt,ss_
   fails (cictherm crossings, section Comparator).
 - **The comparator's offset is 374 uV sigma** (26 samples at tt, preamp 266 uV, latch
   through the gain 255 uV): 2.4 C at the top plate, against the stretch bound of 1 C. It
-  is a constant that the trim's offset removes; the model of the next issue takes it.
+  is a constant that the trim's offset removes; the model (`model/`) takes it.
 
 ## Whole circuit and CI, 2026-12-25
 
@@ -310,7 +310,7 @@ Runs: `signoff sim signoff/cictherm.toml vcmstab|comp|noise|conv --corner tt,ss_
   every figure of both benches is measured after their transients, and the rows hold at
   every corner and supply end.
 
-## Model, trim logic and flow (issue 7), 2026-12-25
+## Model, trim logic and flow, 2026-12-25
 
 - **The model bench stopped at the nominal corners:** SIGNOFF_SEED is empty outside a
   mismatch run, and `int('')` failed. Fix: seed 1 where it is empty; a sample run is told
@@ -373,3 +373,77 @@ Runs: `signoff sim signoff/cictherm.toml vcmstab|comp|noise|conv --corner tt,ss_
   integer codes (396.7, 472.5) after the half-code note above, while the test still
   checked the fractional codes. Fix: the test checks the datasheet's words and table, and
   a second test keeps the half-code offset of fractional codes.
+
+## Precision mode and analog off (R20 to R25), 2026-12-25
+
+Runs: `make logic-run`, `make reset-run`, `make flow-run`, scratch d_cosim decks, and
+`signoff sim signoff/cictherm.toml BENCH --corner C` for cdac, comp, noise, conv and pair.
+
+- **d_cosim read the wrong outputs past bit 31.** Cause: vlnggen's shim reads each bit of a
+  port with `1 << i` on an int, so the 42-bit output wrapped; act showed a code bit and smp
+  never rose. Fix: two 21-bit output ports (Verilator keeps two ports of one size class in
+  their declared order); the SPICE lists are unchanged. Run: a 300 us d_cosim deck matched
+  Icarus on all 42 outputs.
+- **Every random precision case of the logic bench drew the same errors.** Cause:
+  `$urandom(seed)` returns the same value for the same seed on every call. Fix: a xorshift
+  draw in the bench.
+- **A missing smpt at a new TRACK went unnoticed.** Found by breaking it on purpose. Fix:
+  monitors that smpt rises with smp at every TRACK start and falls 7.5 cycles later.
+- **The bench's decision count raced in the precision mode.** Cause: the last strobe of a
+  conversion ends on the edge that raises smp, where the count was reset. Fix: reset it
+  when smp falls.
+- **The reset test flagged prec_q unknown.** Cause: prec itself was unknown when en rose.
+  Fix: the test sets prec before en, as it does bias_ok and cmp; an unknown prec after it
+  is taken is a case of its own.
+- **The DAC settled in 710 ns with 16/16 um and 12/12 um output switches in the front end**
+  (ss, 27 C; 718 ns at ss, 85 C), against 700. Cause: the VBL path, the I-side diode's
+  13 kohm in series with a transmission gate weakest at mid levels and the DAC's PMOS-only
+  VBL switches, which lose their overdrive hot (about 63 kohm um at 0.54 V, 85 C); the
+  30 pF on VBH recovers through its switch too. Fix: the DAC's VBL switches doubled (bit 9
+  64 um) and the front end's output switches at 32/32 um (VBH) and 24/24 um (VBL).
+- **A wide switch looked slower than a narrow one.** Cause: one 32 um finger of the kit's
+  LV PMOS simulates about 20 times its resistance (16 um: +15 %, 20 um: twice). Fix:
+  fingers of at most 4 to 5 um in every switch.
+- **The comparator bench gave no figure at ss, bcs, -40 C, 1.26 V and fell back to a
+  transient operating point at tt, 1.14 V.** Cause: the DC sweep's first point (and one
+  offset-search step) failed in the bias's replica npn after gmin and source stepping.
+  Fix: `rshunt` of 1 Tohm in the comparator's stand-ins; every operating point now
+  converges directly.
+- **A pair-bench run ended before its second conversion.** Cause: `resume` after a `stop`
+  continues only to the transient's own end time (30 us). Fix: the transient runs to
+  45 us and the stop ends it.
+- **Break-before-make drain switches lifted a source out of saturation.** Cause: the HV
+  gates left a unit's drain open for about 1 ns, and 2 uA on its few fF took it to 0.97 V.
+  Fix: make-before-break, cross-coupled NOR2s; turn-on leads turn-off by 0.19 to 0.7 ns
+  and the drain stays within 8 mV of its group. Run: scratch transients of the front end.
+- **The output switches' sets overlapped.** Cause: with a plain NOR pair set B's NMOS
+  turned on before set A's slow PMOS gate had risen. Fix: each set waits for the other's
+  PMOS gate through an extra inverter; the gaps are several ns.
+- **Six front-end copies on one bias core lost an operating point** (1 of 30 mismatch
+  samples, the bias's replica npn). Fix: one front end stepped through its states by
+  alterparam and reset, and `.nodeset v(vbp)` for the first point.
+- **DRC, first pass of the redrawn front end:** notches between the HV PMOS cells' pSD, the
+  gate well too close to the VSS tie, the VSS tie's pSD enclosure at the npn end. Fixed in
+  the layout script; `signoff run signoff/cictherm_fe.toml` then passed.
+- **With the switches every operating point of the noise deck fell back to a transient one
+  at tt** (Newton, gmin and source stepping failed; once the transient one failed too),
+  and a mismatch sample of the model bench took about 270 s instead of about 45. Cause:
+  the front end's switches and their gates make its DC solution hard to reach from zero;
+  the front end alone converged only by source stepping, or directly from a full nodeset.
+  A full nodeset in the noise deck did not help at tt. Fix: `rshunt` of 100 Gohm in the
+  noise deck (1 Gohm also converged, but its 1 nA at 1 V spoiled the 2 fF unit capacitor
+  read at 10 kHz); the unit capacitors are now read at 1 MHz.
+- **A conversion at ss, 1.14 V, 85 C stopped again** ('timestep too small' in the DAC's
+  power-down gate gs as act rose, 7.75 us). Cause: the DAC's row-long control nets had no
+  capacitance. Fix: estimated wire loads on them (20 fF each, 200 um of Metal2), as the
+  other undrawn blocks carry. rshunt did not help there.
+- **Default abstol and chgtol in the conversion deck moved codes by one or two** (tt,
+  85 C: 474 against 1024 mu = 473.0; ff_hot, -40 C: 310 against 308.9, invalid) in a
+  scratch copy; the deck keeps abstol 1e-13 and chgtol 1e-16.
+- **The conversions cost 75 % more CPU than before the precision mode.** Cause: 839 MOS
+  instances against 585 (the front end's switches and their gates, the DAC's complement
+  logic), and ngspice's trtol of 1 with XSPICE devices. Fix (part): `set xtrtol=7` in the
+  whole-circuit decks (28 % fewer time points at tt, the same code and residue within
+  0.002 LSB).
+- **A 10 ns maximum step for the whole circuit stopped** ('timestep too small' in the DAC's
+  gate u3 at 17.3 us, tt), so the conversions keep 5 ns.
