@@ -1,5 +1,11 @@
 * cictherm comparator bench: gain, margins, offset, decisions, timing, currents, supply step
 .include benches/comp_stand.inc
+* rshunt 1 Tohm from every node: each operating point converges directly (without it, at
+* tt, 1.14 V one search step fell back to a transient op, and at ss, bcs, -40 C, 1.26 V
+* the DC sweep failed in the replica npn); 1 pA at most, 0.3 uV on the hold in 5 us.
+* Not in the model's offset deck, whose mismatch samples 4 and 21 then lost their first
+* operating point
+.options rshunt=1e12
 
 .control
 set num_threads=1

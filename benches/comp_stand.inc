@@ -2,10 +2,7 @@
 * ---- supply (steps -10 mV at 13.30 us, during the hold, before bit 6) ----
 Vdd VDDA 0 PWL(0 {vdd} 13.3u {vdd} 13.3002u {vdd-0.01})
 * tighter abstol and chgtol: the bias's replica npn stopped the transient when cold
-* rshunt 1 Tohm from every node: each operating point converges directly (without it, at
-* tt, 1.14 V one search step fell back to a transient op, and at ss, bcs, -40 C, 1.26 V
-* the DC sweep failed in the replica npn); 1 pA at most, 0.3 uV on the hold in 5 us
-.options abstol=1e-13 chgtol=1e-16 rshunt=1e12
+.options abstol=1e-13 chgtol=1e-16
 
 * corner temperature as a node, for kT/q
 Btk tk 0 V='temper+273.15'

@@ -5,8 +5,8 @@
 * mismatch sample (seed 1) after gmin and source stepping
 .options abstol=1e-13 chgtol=1e-16
 * rshunt 100 Gohm from every node: with the front end's switches every operating point
-* at tt fell back to a transient one (Newton, gmin and source stepping failed), which
-* failed too once; 10 pA at 1 V, noiseless, and the unit capacitors are read at 1 MHz
+* at tt fell back to a transient one (Newton, gmin and source stepping failed); 10 pA at
+* 1 V, noiseless, and the unit capacitors are read at 1 MHz
 .options rshunt=1e11
 Vdd VDDA 0 {vdd}
 Btk tk 0 V='temper+273.15'
@@ -99,12 +99,12 @@ set tc1_s = "$&tc1"
 set dvbe0_s = "$&dvbe0"
 set vbh0_s = "$&vbh0"
 set mu0_s = "$&mu0"
-option temp = $tc1_s
-op
-let dvbe1 = v(vbh) - v(vbl)
-let mu1 = $alpha_s*dvbe1/(v(vbh) + $alpha_s*dvbe1)
+* one degree up as a DC sweep from the corner's temperature, so the second point starts
+* from the first (a cold operating point at T + 1 failed at 85 C, tt and ff)
+dc temp $tc0_s $tc1_s 1
+let dvbe1 = v(vbh)[1] - v(vbl)[1]
+let mu1 = $alpha_s*dvbe1/(v(vbh)[1] + $alpha_s*dvbe1)
 set mu1_s = "$&mu1"
-option temp = $tc0_s
 op
 let tkel = v(tk)
 let tcheck = tkel - 273.15 - $tc0_s

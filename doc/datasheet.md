@@ -20,23 +20,25 @@ parameters from block simulations at the same corner and mismatch sample), or **
 
 ```
  en ─┬───────────────────────────────────────────────────────────────┐
-     │                                                    clk 2 MHz ─┤
+     │ aen = en and not off: the analog part's enable       clk 2 MHz ┤
  ┌───▼──────────────┐ vbp  ┌───────────────┐ VBH, VBL ┌─────────────┐ │
  │ bias: PTAT core, ├─────►│ front end:    ├─────────►│ A + B MIM   │ │
- │ start-up, bias_ok│      │ 10 + 10 npn   │   vcm    │ arrays, with│ │
- └──┬───────────┬───┘      │ at I and 8I   │ ┌───────►│ switches    │ │
-    │ vbp, vbn  └─────────►└───────────────┘ │        └──────┬──────┘ │
-    │          ┌──────────────┐              │           top │        │
-    ├─────────►│ vcm follower ├──────────────┴──►┌───────────▼──────┐ │
-    │          └──────────────┘                  │ held vcm, preamp,│ │
-    │ bias_ok                                    │ StrongARM        │ │
-    │      ┌──────────────────────────────────┐  └────────┬─────────┘ │
+ │ start-up, bias_ok│      │ npn groups P, │   vcm    │ arrays, with│ │
+ └──┬───────────┬───┘      │ Q; 9 sources, │ ┌───────►│ switches;   │ │
+    │ vbp, vbn  └─────────►│ switches      │ │        │ chp         │ │
+    │                      └───────▲───────┘ │        └──────┬──────┘ │
+    │          ┌──────────────┐    │pg, swp  │           top │        │
+    ├─────────►│ vcm follower ├────│─────────┴──►┌───────────▼──────┐ │
+    │          └──────────────┘    │             │ held vcm, preamp,│ │
+    │ bias_ok                      │             │ StrongARM        │ │
+    │      ┌───────────────────────┴──────────┐  └────────┬─────────┘ │
     └─────►│ cictherm_sar (stdcells)          │◄── cmp ───┘           │
-           │ smpt, smp, b[9:0], prst, strb ──►│ to the DAC and latch  │
-           └──────────┬───────────────────────┘◄──────────────────────┘
-                      │ code[9:0], done
+  prec ───►│ smpt, smp, b[9:0], chp, prst,    │ to the DAC and latch  │
+           │ strb, off ──────────────────────►│◄──────────────────────┘
+           └──────────┬───────────────────────┘
+                      │ code[9:0], frac[3:0], done, prec
            ┌──────────▼───────────────────────┐
-           │ cictherm_trim (companion logic)  │◄── trim_gain, trim_offset
+           │ cictherm_trim (companion logic)  │◄── one pair of trim words a mode
            └──────────┬───────────────────────┘
                       ▼ temp[11:0], temp_valid
 ```
@@ -131,9 +133,18 @@ the trimmed error above, which is judged on the mean of 16 conversions a point.
 
 Raise en with VDDA inside 1.14 to 1.26 V and the clock running. The bias comes up in
 about 2 to 3 us, the arrays track for 4 us, and ten decisions follow; done rises about
-20 us after en, and the code stays until en falls. Lower en to power the sensor down;
-every gate then sits at its off rail and the plates at VSS, and a new conversion needs a
-new rising edge of en.
+20 us after en, and the code stays until en falls. Two clocks after done the analog part
+turns itself off (aen = en and not off), so while en stays high the sensor draws only
+leakage and the energy of a reading does not grow with the time en is left high. Lower
+en to clear the logic; every gate then sits at its off rail and the plates at VSS, and a
+new conversion needs a new rising edge of en.
+
+With prec high when en rises, the sensor runs its precision mode: 18 conversions under
+one enable, each with another PMOS unit on the I side and every other one with the npn
+groups swapped and the DAC complemented, and reports their mean on code and frac after
+about 258 us. The part's own mismatch of the npn groups, of the 1:8 sources and the
+comparator's offset then cancel to first order. Each mode has its own pair of trim words
+in cictherm_trim; words fitted in one mode do not serve the other.
 
 A single code carries +-0.5 LSB of quantisation (+-0.38 C) and the repeatability above.
 The trim is fitted on the mean of 16 codes at each trim temperature, which removes most of
@@ -175,7 +186,11 @@ on average (design notes, section model, trim logic and flow).
   1.26 V (extracted), against 150 nA; every gate sits at its off rail and every plate at
   VSS.
 - **A short drop of bias_ok.** Before done, it returns the logic to IDLE and the
-  conversion restarts under the same enable; after done, the code and done hold.
+  conversion restarts under the same enable (in the precision mode, from the first of the
+  18 conversions, with the sum cleared); after done, the code and done hold. After done
+  bias_ok falls anyway, since the analog part is off.
+- **prec changed while en is high.** It takes effect at the next enable; the reading under
+  way keeps its mode, and cictherm_trim applies the words of that mode.
 
 ## Curves
 
