@@ -118,7 +118,7 @@ ramp: all
 	signoff sim signoff/crossings/cictherm_crossings.toml ramp --corner tt \
 	  --out $(BUILD)/ramp > $(BUILD)/ramp.log 2>&1; rc=$$?; grep -E '^ramp |^row ' $(BUILD)/ramp.log; exit $$rc
 
-# ---- outside CI: one whole precision enable at typical, 18 conversions (about 45 CPU minutes) ----
+# ---- outside CI: one whole precision enable at typical, 18 conversions (about 80 CPU minutes) ----
 precision: all
 	signoff sim $(XCONFIG) precision --corner tt --out $(BUILD)/precision \
 	  > $(BUILD)/precision.log 2>&1; rc=$$?; grep -E '^precision |^row ' $(BUILD)/precision.log; \

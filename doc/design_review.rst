@@ -2,9 +2,10 @@ Design review of cictherm
 =========================
 
 Every finding of the reviews of the plan (R1 to R8, design review of the architecture
-plan), of the first cut (R9 to R19) and the second review's three cases, each with its
+plan), of the first cut (R9 to R19), the second review's three cases and the review of
+the built design and of the precision-mode plan (R20 to R26), each with its
 failing case, severity, fix, the test or run that covers it and where it stands. Where
-it stands is the CI run of commit 983f3ad (`.ci/run` on a clean clone, 2026-12-25) unless the row names another run; its figures
+it stands is the CI run of commit a900835 (`.ci/run` on a clean clone, 2026-12-25) unless the row names another run; its figures
 are in the README. The second review's cases are described below the table.
 
 .. list-table::
@@ -172,6 +173,55 @@ are in the README. The second review's cases are described below the table.
      - after done only en clears; before done a drop returns to IDLE
      - logic bench cases
      - fixed
+   * - R20
+     - The repeatability bench did not measure what the comparator sees
+     - high
+     - ff_hot: VBH's noise frozen on the B array at the hold was not counted, the preamp and latch were referred by the DC gain, the front end's decision-time noise was not band-limited; two errors of about 20 % cancelled
+     - the noise bench probes top minus (C_B/C_T) vbh against the held vcm, refers the preamp and latch by the gain at the strobe, 1 - exp(-500 ns/tau), and passes source 3 through the preamp's pole; the model's vn_hold takes the held term from it; the front end's comment on the 30 pF corrected
+     - row repeatability at every corner, with the front end's switches in place
+     - met: 0.2494 C rms at ff_hot (0.2260 at tt, 0.1971 at ss_cold), 0.3 % under the limit; the goal of 10 % margin is not met: VBH's frozen term is about 18 uV at the top plate, mostly the bias's noise on vbp through the eight sources (design notes)
+   * - R21
+     - The comparator's gain row read a gain that the decision never gets
+     - medium
+     - ss, 1.14 V, 85 C: gm R 13.6 but 9.4 at the strobe
+     - the comp bench prints the gain at the strobe (from its +-60 uV decisions) beside gm R; the noise bench refers the latch by it
+     - comp bench figures gain_strobe, gain_strobe_pole; row comp_gain keeps judging gm R
+     - printed: gain at the strobe 9.69 to 11.57 (ss_cold to ff_hot) against gm R 13.65 to 14.01
+   * - R22
+     - The precision mode's output switches sized cold; a PMOS at VBL is worst hot
+     - high
+     - ss, 1.14 V, 85 C: a 10 um PMOS at VBL 6.4 kohm, settling 864 ns against 700
+     - transmission gates (P 20u and N 10u at VBL, P 25u and N 10u at VBH, 5 um fingers); the cdac bench's stand-ins carry them and the 30 pF; the DAC's VBL switches doubled
+     - row cdac_settle (plain and complemented) at -40, 27 and 85 C at every corner; the fe bench prints the gates' resistance over temperature
+     - met: 691.5 ns at ss_cold, 85 C (the worst of 9 runs a polarity); the output gates' worst resistance 1176 ohm at VBL and 714 ohm at VBH (ss, 1.14 V)
+   * - R23
+     - Turning the analog off at done destroyed the residue of the fractional code
+     - high
+     - every conversion: with aen falling at done, vh falls and the residue clamps silently
+     - off is done delayed by two clocks in the logic; aen = en and not off at VDDA
+     - rows frac_code_err (the residue's code, unclamped, within 0.5 LSB of 1024 mu), off_after_done and i_after_done at every corner; logic bench
+     - met: frac_code_err 0.098 LSB at most; off 1.000 us after done at every corner and temperature; 57.6 nA from done + 2 us at ff_hot
+   * - R24
+     - A capacitance-only extraction of the DAC brings back the top plate's charge loss
+     - high
+     - one top node for 2048 units: -1.6 LSB 4 us after the hold
+     - extract the drawn DAC's top net with its resistance, or keep the row resistors; a row on the top plate's drift
+     - belongs to the drawn DAC, later work; the schematic DAC keeps its row resistors
+     - open: later work
+   * - R25
+     - One pair of trim words cannot serve both modes
+     - high
+     - words fitted in one mode leave the other with its error before trim
+     - cictherm_trim holds one pair of words per mode, selected by the mode the sensor took for the enable
+     - trim logic bench (both pairs, fractional codes, against a real-valued reference); meas/trim.py tests
+     - met: 7495 trim cases, 0 failures; 53 pytest cases of meas/trim.py
+   * - R26
+     - The precision budget's process-spread line was taken at 27 C only
+     - low
+     - the corner codes spread by 1.2 codes at 85 C against 0.6 at 27 C
+     - the budget line takes the worst temperature
+     - belongs to the precision mode's model rows, later work
+     - open: later work
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -208,3 +258,17 @@ enable.
 
 Fix: once done is set, only en low clears the state, the code and done; before done, a
 bias_ok drop still returns to IDLE. The logic bench covers both.
+
+Other repairs from the review of the built design
+-------------------------------------------------
+
+- The comparator bench at the ss_bcs crossing (ss, bcs passives, -40 C, 1.26 V) had no
+  figure: its DC sweep failed in the bias's replica npn, and at tt, 1.14 V one offset
+  step fell back to a transient operating point. The bench now carries rshunt of 1 Tohm,
+  every operating point converges directly, and `signoff sim
+  signoff/crossings/cictherm_crossings.toml comp --corner ss_bcs` meets every comp row at
+  both supply ends (document cictherm crossings).
+- The cdac bench starts from the all-zero state, as the conversion does, instead of an
+  operating point reached through ngspice's transient fallback.
+- Project files name no issue and no person: the design notes, the crossings page and the
+  vcm stability deck were mended.

@@ -57,46 +57,50 @@ high on a supply ramp).
 
 ## Results
 
-Figures from the CI run of commit 983f3ad (`.ci/run` on a clean clone with an empty
-HOME, 2026-12-25: rc 0, 25 min 13 s on 8 cores, 177.4 core-minutes of CPU), with
+Figures from the CI run of commit a900835 (`.ci/run` on a clean clone with an empty
+HOME, 2026-12-25: rc 0, 39 min 23 s on 8 cores, 258.3 core-minutes of CPU), with
 `signoff run signoff/cictherm.toml` ending SIGNOFF PASS and `signoff run
 signoff/cictherm_fe.toml` ending SIGNOFF PASS. Whole-circuit rows simulate the extracted
-front end and the other blocks as schematics with estimated wire loads (cictherm floor
-plan); model rows come from the Python model with parameters from block simulations at the
-same corner and sample; flow rows from the logic routed by the kit's stock OpenROAD flow.
-Corners: tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ff_hot (1.26 V, 85 C); conversion
-rows also at -40, 27 and 85 C at each corner, comparator and start-up rows at 1.14 and
-1.26 V at each corner. The worst value is shown.
+front end (with the precision mode's switches) and the other blocks as schematics with
+estimated wire loads (cictherm floor plan); model rows come from the Python model with
+parameters from block simulations at the same corner and sample; flow rows from the logic
+routed by the kit's stock OpenROAD flow. Corners: tt (1.2 V, 27 C), ss_cold (1.14 V,
+-40 C), ff_hot (1.26 V, 85 C); conversion and DAC rows also at -40, 27 and 85 C at each
+corner, comparator and start-up rows at 1.14 and 1.26 V at each corner. The worst value
+is shown. That run took longer than CI's budget of 30 minutes and 200 core-minutes; the
+section CI's time below says why.
 
 | row (specification) | limit | figure | source | where it stands |
 |---|---|---|---|---|
-| t_valid, enable to valid code | at most 30 us | 20.75 us (ss_cold) | extracted | met |
-| no_early_sample, sampling after the front end is at 95 % | at least 0 us | 3.13 us (ff_hot, 85 C) | extracted | met |
+| t_valid, enable to valid code | at most 30 us | 20.75 us (ss_cold, 85 C) | extracted | met |
+| no_early_sample, sampling after the front end is at 95 % | at least 0 us | 3.14 us (ff_hot, 85 C) | extracted | met |
 | i_conv, analog current from en to done | at most 60 uA at tt, 27 C | 49.9 uA | extracted | met |
-| i_pd, power-down current | at most 150 nA at ff_hot | 44.2 nA | extracted | met |
-| repeatability (estimate from .noise and kT/C) | at most 0.25 C rms | 0.240 C rms (ff_hot) | schematic, extracted front end | met; an estimate, 4 % below the limit |
+| i_pd, power-down current | at most 150 nA at ff_hot | 54.1 nA | extracted | met |
+| repeatability (estimate from .noise and kT/C) | at most 0.25 C rms | 0.2494 C rms (ff_hot) | schematic, extracted front end | met; an estimate, 0.3 % below the limit |
 | startup, en to bias (whole analog part) | at most 30 us | 2.63 us (ff_hot) | schematic, extracted front end | met |
 | vcm_stability, vcm loop's phase margin | at least 45 deg | 68.0 deg (ff_hot, idle load) | schematic | met |
 | slope | at least 1.25 codes/C | 1.298 codes/C (ss_cold) | extracted | met |
 | monotonic, smallest code step over 1 C steps | at least 0 | 1 code (every corner) | model | met |
-| dnl, worst of 30 mismatch samples | at most 0.5 LSB | 0.398 LSB (sample 14) | model | met |
-| trim_error, after the 27/85 C trim, 3 sigma of 30 samples | at most 2.0 C | 1.00 C | model | met |
-| trim_error_transistor, on fractional codes | at most 2.0 C at tt | 0.072 C (at -40 C) | extracted | met |
+| dnl, worst of 30 mismatch samples | at most 0.5 LSB | 0.398 LSB | model | met |
+| trim_error, after the 27/85 C trim, 3 sigma of 30 samples | at most 2.0 C | 0.87 C | model | met |
+| trim_error_transistor, on fractional codes | at most 2.0 C at tt | 0.093 C | extracted | met |
 | model_match, at 27 C at every corner | at most 2 codes | 0 | model and extracted | met |
 | model_match_temps, at -40 and 85 C, tt | at most 2 codes | 0 | model and extracted | met |
-| logic_bench | 0 failures | 0 (220 SAR and 3750 trim cases) | RTL | met |
-| reset_test | 0 unknown outputs | 0 | RTL (Icarus) | met |
+| logic_bench | 0 failures | 0 (306 SAR and 7495 trim cases) | RTL | met |
+| reset_test | 0 unknown outputs | 0 (17 checks) | RTL (Icarus) | met |
 | flow_routing | 0 violations | 0 | flow | met |
-| flow_setup, slow and fast, 5 % derate | at least 0 ns | 23.14 ns (slow) | flow | met |
-| flow_hold, slow and fast, 5 % derate | at least 0 ns | 0.111 ns (fast) | flow | met |
-| trim_error_1c (stretch) | at most 1.0 C | 1.001 C | model | missed, printed; gates nothing |
-| raw_error (stretch), before trim, 3 sigma | at most 5 C | 12.6 C | model | missed, printed; gates nothing: the npn pair's mismatch and the comparator's offset, which the trim removes |
-| logic power and leakage (reported) | none | 14.6 uW, 227 nW (typical Liberty, 2 MHz) | flow | reported as goals |
+| flow_setup, slow and fast, 5 % derate | at least 0 ns | 22.23 ns | flow | met |
+| flow_hold, slow and fast, 5 % derate | at least 0 ns | 0.106 ns | flow | met |
+| trim_error_1c (stretch) | at most 1.0 C | 0.868 C | model | met (stretch), single mode; 1.001 C in the CI run of 983f3ad, before the noise bench's R20 terms, the DAC and the front end changed; which change moved it was not traced |
+| raw_error (stretch), before trim, 3 sigma | at most 5 C | 13.6 C | model | missed, printed; gates nothing; in single mode |
+| logic power and leakage (reported) | none | 37.7 uW, 368 nW (typical Liberty, 2 MHz) | flow | reported as goals |
 
-Codes at -40 / 27 / 85 C (1024 mu from the run's own VBH and VBL at the hold): 309 / 397 /
-473 at tt (309.5 / 397.2 / 473.0), 309 / 396 / 471 at ss_cold (309.6 / 396.6 / 471.8),
-308 / 396 / 472 at ff_hot (308.9 / 396.7 / 472.9). The datasheet (cictherm datasheet) has
-the curves, the trim's worked example, area and energy.
+The stretch rows judge the single mode. The error after trim now meets its stretch limit
+in single mode too (0.868 C; not traced to one change). The error before trim stays missed: it is the npn groups' mismatch and the
+comparator's offset, which the precision mode is built to cancel; the model does not yet
+convert in that mode, so no figure of this project shows its error before trim yet.
+
+Codes at -40 / 27 / 85 C (1024 mu from the run's own VBH and VBL at the hold): 309 / 397 / 473 at tt (309.6 / 397.2 / 473.0), 309 / 396 / 471 at ss_cold (309.6 / 396.7 / 471.8), 308 / 396 / 472 at ff_hot (308.9 / 396.7 / 472.9).
 
 The project's own rows, which carry the design review's tests (Design review of cictherm),
 from the same run:
@@ -104,31 +108,65 @@ from the same run:
 | row (project) | bound | figure | where it stands |
 |---|---|---|---|
 | conv_hold, top plate open before the bottom plates move | at least 200 ns | 250 ns | met |
-| supply_step, -10 mV of VDDA during CONVERT | at most 1 LSB | 0.19 LSB (tt) | met |
+| supply_step, -10 mV of VDDA during CONVERT | at most 1 LSB | 0.20 LSB | met |
 | supply_step_timing, the step fell inside CONVERT | 1 | 1 | met |
-| comp_gain, both supply ends | 12 to 15 | 13.65 to 14.01 | met |
+| comp_gain, both supply ends | 12 to 15 | 13.65 to 14.01 (gain at the strobe 9.69 to 11.57, printed) | met |
 | comp_vds, smallest preamp \|Vds\| at +-25 mV, both supply ends | at least 4 kT/q | 4.67 kT/q (ff_hot, 1.14 V) | met |
 | comp_decision, +-60 uV after a large opposite overdrive | 1 | 1 | met |
-| comp_ref_step, threshold shift for -10 mV of VDDA in the hold | within +-12 uV | -1.64 uV (ff_hot, 1.26 V) | met |
-| comp_offset (stretch), comparator offset, sigma of the model bench's 30 samples at tt | at most 157 uV (1 C) | 396 uV | missed, printed; a constant that the trim's offset removes |
+| comp_ref_step, threshold shift for -10 mV of VDDA in the hold | within +-12 uV | at most 1.91 uV in size | met |
+| comp_offset (stretch), sigma of the model bench's 30 samples at tt | at most 157 uV (1 C) | 396 uV | missed, printed; a constant that the trim's offset and the precision mode's chop remove |
 | vcm_stability_mismatch, 30 samples at ss_cold | at least 45 deg | 60.6 deg | met |
-| pd_leakage, power-down current at every corner, -40 and 85 C | at most 150 nA | 44.2 nA (ff_hot, 85 C) | met |
-| cdac_settle | at most 700 ns | 571 ns (ss_cold) | met |
-| cdac_break_before_make | at least 0 ns | 0.40 ns (ff_hot) | met |
-| dnl_corners, the DAC netlist's DNL at every corner, nominal units | at most 0.5 LSB | 0.020 LSB (ss_cold) | met |
+| pd_leakage, power-down current at every corner, -40 and 85 C | at most 150 nA | 54.1 nA (ff_hot, 85 C) | met |
+| cdac_settle, plain and complemented, through the front end's output gates, -40, 27 and 85 C | at most 700 ns | 691 ns (ss_cold, 85 C) | met |
+| cdac_break_before_make, plain and complemented | at least 0 ns | 0.24 ns (ff_hot, -40 C) | met |
+| cdac_chop_mirror, complemented steps against plain ones | at most 0.25 LSB | 0.121 LSB | met |
+| cdac_chop_power_down, every switch open and plate on VSS with chp high | 1 | 1 | met |
+| dnl_corners, the DAC netlist's DNL at every corner, nominal units | at most 0.5 LSB | 0.070 LSB | met |
 | fe_slope, from VBH and VBL for the array's alpha | at least 1.25 codes/C | 1.298 codes/C (ss_cold) | met |
 | fe_curvature, after a two-point trim | at most 0.5 C | 0.19 C (ss_cold) | met |
-| fe_curvature_mismatch, 30 samples at tt, 3 sigma | at most 1.2 C | 0.65 C | met |
+| fe_curvature_mismatch, 30 samples at tt, 3 sigma | at most 1.2 C | 0.60 C | met |
 | startup_bias_ok_after_bias_a / _b, both supply ends | at least 0 us | 0.98 / 0.98 us (ff_hot, 1.14 V) | met |
 | startup_bias_lead_mismatch, 10 samples at ff_hot, 1.14 V | at least 0 us | 0.66 us | met |
-| logic_power, logic_leakage, measured | at least 0 | 14.6 uW, 227 nW | met |
+| frac_code_err, the residue's code (unclamped) against 1024 mu, every corner and temperature (R23) | at most 0.5 LSB | 0.098 LSB | met: the residue is read while the analog is on |
+| off_after_done, the analog off after done (R23) | 0.9 to 1.1 us | 1.000 to 1.000 us | met |
+| i_after_done, analog current from done + 2 us on, en high, ff_hot, 85 C | at most 150 nA | 57.6 nA | met |
+| prec_pair, the first two conversions of a precision enable, each against floor(1024 mu) | at most 1 LSB | 0 LSB (every corner) | met |
+| prec_pair_sequence, unit, swp and chp of those conversions | 1 | 1 | met |
+| logic_power, logic_leakage, measured | at least 0 | 37.7 uW, 368 nW | met |
 | fe_block_slope (cictherm_fe.toml), the extracted front end alone | at least 1.25 codes/C | 1.292 codes/C (ss_cold) | met; DRC clean, LVS match, 31816 um^2 |
 
+The precision pair on transistors (row prec_pair, same run): codes PAIR309 / 397 / 473 at tt (309.6 / 397.2 / 473.0), 309 / 396 / 471 at ss_cold (309.6 / 396.7 / 471.8), 308 / 396 / 472 at ff_hot (308.9 / 396.7 / 472.9)..
+
+One whole precision enable at tt (`make precision`, outside CI, on the circuits of commit
+28dc8f4, 2026-12-25): all 18 codes 397 (1024 mu from each conversion's VBH and VBL at
+its hold: 397.21 with the groups as in single mode, 397.27 with them swapped; the run
+has no mismatch and no noise, so every conversion lands on the same code), sum 7146,
+reported code 397 and frac 0 (logic_mean_ok 1: the mean that the logic reports is the
+mean of the 18 codes, rounded half up to a sixteenth), en to done 261.75 us, analog
+current 52.1 uA from en to done, 16.4 nJ from VDDA.
+
 Planted faults, each caught in that run: a power-down slip in the vcm buffer (row i_pd:
-7836 nA), tracking that does not wait for bias_ok (row logic_bench: 216 failures), one unit
-of the DAC's bit 8 wired to bit 7 (row dnl_corners: 1 LSB, a missing code, at every corner), and the vbh label placed
-on vbl in the layout script (LVS of cictherm_fe: vbh and vbl shorted). The crossings
-outside CI are in the document cictherm crossings.
+7846 nA), tracking that does not wait for bias_ok (row logic_bench: 528
+failures), the decision left uninverted under chp (row logic_bench: 698 failures),
+one unit of the DAC's bit 8 wired to bit 7 (row dnl_corners: 1 LSB, a missing
+code, at every corner), and the vbh label placed on vbl in the layout script (LVS of
+cictherm_fe: vbh and vbl shorted). The crossings outside CI are in the document cictherm
+crossings.
+
+### CI's time
+
+CI took 39 min 23 s on 8 cores and 258.3 core-minutes, against 30 minutes and 200. Every
+whole-circuit conversion now costs about 300 s of CPU (about 200 s before the precision
+mode): the front end's switches and their gates and the DAC's complement logic took the
+netlist from 585 to 839 MOS instances, and ngspice evaluates every one at every time
+point. `set xtrtol=7` in the whole-circuit decks (ngspice otherwise lowers trtol to 1
+once XSPICE devices are present) took 28 % of the time points off; a 10 ns maximum step
+and the default abstol and chgtol both failed (design notes). The rows need 35
+conversions' worth of transient (conv 10, slope 6, trim 5, match 5, step 3, and the
+precision pair 3 runs of two conversions), about 175 core-minutes, before the model's
+30 samples and the other benches. On a 2-core machine this CI would run past its
+120-minute stop. Cutting it needs either a leaner netlist for the same circuit or fewer
+whole-circuit runs for the same rows; neither is done yet.
 
 ## The two commands
 
@@ -139,7 +177,8 @@ Both install the Python packages that the project imports (`requirements.txt`) a
 what they need from source (the d_cosim library of the logic through ngspice's
 `vlnggen`, the logic benches, a check of the generated DAC netlist, the front end's GDS
 from its layout script). Outside CI, `make crossings` runs each block's shortest bench at
-the crossings (document: cictherm crossings), and `make ramp` the supply-ramp run.
+the crossings (document: cictherm crossings), `make ramp` the supply-ramp run, and `make
+precision` one whole precision enable at tt (about 80 CPU-minutes).
 
 ## Tools the project needs
 

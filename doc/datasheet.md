@@ -8,7 +8,7 @@ mu = alpha dVbe / (VBH + alpha dVbe) in its own capacitor DAC, so the sensor nee
 a bandgap nor a reference buffer. The companion logic cictherm_trim turns the code into a
 temperature with two words fitted at 27 and 85 C, which hold the error within 2 C.
 
-Every figure below comes from the CI run of commit 983f3ad (`.ci/run` on a clean clone
+Every figure below comes from the CI run of commit a900835 (`.ci/run` on a clean clone
 with an empty HOME, 2026-12-25), unless a row names another run. Each figure says
 where it comes from: **extracted** (whole circuit with the drawn front end's extracted
 capacitance and the other blocks as schematics with estimated wire loads), **schematic**
@@ -96,32 +96,32 @@ From en rising to done, the nine whole-circuit runs (three corners, each at -40,
 
 Corners: tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ff_hot (1.26 V, 85 C); conversion
 rows also at -40, 27 and 85 C at each corner. The worst value is shown; every binding row
-is met, and two stretch rows are missed.
+is met; of the stretch rows the error after trim is met and the error before trim is missed.
 
 | row | limit | figure | source |
 |---|---|---|---|
-| t_valid: enable to first valid code | at most 30 us | 20.75 us (ss_cold) | extracted |
-| no_early_sample: sampling after the front end's current is up | at least 0 us | 3.13 us (ff_hot, 85 C) | extracted |
+| t_valid: enable to first valid code | at most 30 us | 20.75 us (ss_cold, 85 C) | extracted |
+| no_early_sample: sampling after the front end's current is up | at least 0 us | 3.14 us (ff_hot, 85 C) | extracted |
 | slope, -40 to 85 C | at least 1.25 codes/C | 1.298 codes/C (ss_cold) | extracted |
 | i_conv: analog current from en to done, tt, 27 C | at most 60 uA | 49.9 uA | extracted |
-| i_pd: power-down current, ff_hot, 85 C | at most 150 nA | 44.2 nA | extracted |
-| repeatability, an estimate from .noise and kT/C | at most 0.25 C rms | 0.240 C rms (ff_hot) | schematic, extracted front end |
+| i_pd: power-down current, ff_hot, 85 C | at most 150 nA | 54.1 nA | extracted |
+| repeatability, an estimate from .noise and kT/C | at most 0.25 C rms | 0.2494 C rms (ff_hot) | schematic, extracted front end |
 | startup: en to the bias current | at most 30 us | 2.63 us (ff_hot) | schematic, extracted front end |
 | vcm_stability: the vcm loop's phase margin | at least 45 deg | 68.0 deg (ff_hot) | schematic |
 | monotonic: smallest code step over 1 C steps | at least 0 codes | 1 code (every corner) | model |
 | dnl: worst over all codes, worst of 30 mismatch samples | at most 0.5 LSB | 0.398 LSB | model |
-| trim_error: after the 27/85 C trim, 3 sigma of 30 samples | at most 2.0 C | 1.00 C | model |
-| trim_error_transistor: typical points after the trim | at most 2.0 C | 0.072 C (at -40 C) | extracted |
+| trim_error: after the 27/85 C trim, 3 sigma of 30 samples | at most 2.0 C | 0.87 C | model |
+| trim_error_transistor: typical points after the trim | at most 2.0 C | 0.093 C | extracted |
 | model_match: model code against transistor code, 27 C | at most 2 codes | 0 (every corner) | model and extracted |
 | model_match_temps: the same at -40 and 85 C, tt | at most 2 codes | 0 | model and extracted |
-| logic_bench: failures of the logic's self-checking benches | 0 | 0 (220 SAR and 3750 trim cases) | RTL |
+| logic_bench: failures of the logic's self-checking benches | 0 | 0 (306 SAR and 7495 trim cases) | RTL |
 | reset_test: X or Z outputs after reset (Icarus) | 0 | 0 | RTL |
 | flow_routing: routing violations | 0 | 0 | flow |
-| flow_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 23.14 ns (slow) | flow |
-| flow_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.111 ns (fast) | flow |
-| stretch trim_error_1c | at most 1.0 C | 1.001 C | model; missed, gates nothing |
-| stretch raw_error: before trim, 3 sigma | at most 5 C | 12.6 C | model; missed, gates nothing |
-| logic power and leakage (SAR and trim, typical Liberty, 2 MHz) | reported | 14.6 uW, 227 nW | flow |
+| flow_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 22.23 ns | flow |
+| flow_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.106 ns | flow |
+| stretch trim_error_1c | at most 1.0 C | 0.868 C | model, single mode; met (stretch) |
+| stretch raw_error: before trim, 3 sigma | at most 5 C | 13.6 C | model, single mode; missed, gates nothing |
+| logic power and leakage (SAR and trim, typical Liberty, 2 MHz) | reported | 37.7 uW, 368 nW | flow |
 
 The error before trim is set by the npn pair's mismatch and the comparator's offset (sigma
 396 uV over the same 30 samples, about 2.5 C), both constants of a part that the two-point
@@ -159,7 +159,7 @@ temperatures of the part), then fit the two words with `meas/trim.py`:
     gain_word, offset_word = trim.words(396.7, 472.5)   # mean codes at 27 and 85 C
 
 For the typical part of the model (mean codes 396.69 and 472.50 at tt without mismatch in
-that run's model bench), the words are
+the model bench of the CI run of 983f3ad), the words are
 trim_gain = 12537 (0.76520 C per code) and trim_offset = -17700 (-276.5625 C).
 cictherm_trim then gives:
 
@@ -170,7 +170,12 @@ cictherm_trim then gives:
 | 397 | 436 | 27.25 C |
 | 473 | 1366 | 85.375 C |
 
-`trim.apply(code, gain_word, offset_word)` returns the same words in Python. The words
+`trim.apply(code, gain_word, offset_word)` returns the same words in Python. These are
+the single mode's words, for trim_gain_s and trim_offset_s. For the precision mode fit a
+second pair in the same way on the sensor's precision readings, code + frac/16, with
+`trim.words(reading_27, reading_85, prec=True)`, and apply them on trim_gain_p and
+trim_offset_p; `trim.apply(code, gain_word, offset_word, frac)` gives the same words.
+cictherm_trim picks the pair of the mode that the sensor took for the enable. The words
 take codes that are means of integer output codes; a fractional code from a bench
 (about 1024 mu) is half a code higher, and fitted as it is it would read about 0.38 C low
 on average (design notes, section model, trim logic and flow).
@@ -182,7 +187,7 @@ on average (design notes, section model, trim logic and flow).
   near 0.94 V, and done holds its code: a run on a 200 us ramp at tt finished at VDDA
   1.04 V with code 396 against 397.7 (design notes, section en tied high on a supply
   ramp; `make ramp`, outside CI).
-- **Power-down.** With en low the analog part draws only leakage: 44.2 nA at ff_hot, 85 C,
+- **Power-down.** With en low the analog part draws only leakage: 54.1 nA at ff_hot, 85 C,
   1.26 V (extracted), against 150 nA; every gate sits at its off rail and every plate at
   VSS.
 - **A short drop of bias_ok.** Before done, it returns the logic to IDLE and the
@@ -231,15 +236,15 @@ sources in common centroid with dummies, and the 30 pF VBH decoupling.
 | cictherm_comp | 30,000 um^2 | estimate |
 | cictherm_vcm | 8,000 um^2 | estimate |
 | cictherm_bias | 4,800 um^2 | estimate |
-| cictherm_sar | 3,317 um^2 of cells (178) | Yosys on the typical Liberty, below |
+| cictherm_sar | 8,085 um^2 of cells (88 flops) | Yosys on the typical Liberty, below |
 | macro | about 0.12 mm^2 | sum, before the logic's routing and the blocks' spacing |
 
-The companion cictherm_trim, outside the macro, maps to 10,657 um^2 of cells, most of it
-the 10 x 16 multiplier; the stock flow places and routes both in a 29,638 um^2 core
-(cictherm logic through the stdcell flow). The cell areas come from
+The companion cictherm_trim, outside the macro, maps to 15,095 um^2 of cells, most of it
+the 14 x 16 multiplier and the second pair of words; the stock flow places 2669 cells of
+both, with 28,671 um^2 of cell area (cictherm logic through the stdcell flow). The cell areas come from
 `yosys -p "read_slang rtl/cictherm_sar.sv rtl/cictherm_trim.sv --top TOP; synth -top TOP;
 dfflibmap -liberty LIB; abc -liberty LIB; opt_clean; stat -liberty LIB"` with LIB the kit's
-sg13g2_stdcell_typ_1p20V_25C.lib, run on this tree on 2026-12-25.
+sg13g2_stdcell_typ_1p20V_25C.lib, run on the tree of commit 28dc8f4 on 2026-12-25.
 
 Energy per conversion of the analog part, VDDA times its average current from en to done
 times that time (extracted), from `meas/plots.py` on the same run:
@@ -250,8 +255,13 @@ times that time (extracted), from `meas/plots.py` on the same run:
 | ss_cold | -40 C | 20.75 us | 34.3 uA | 1.14 V | 0.81 nJ |
 | ff_hot | 85 C | 19.75 us | 67.7 uA | 1.26 V | 1.69 nJ |
 
-The logic adds about 0.3 nJ at tt (14.6 uW from the flow, typical Liberty, inputs at 0.1
-toggles a period, over 20.25 us).
+The logic adds about 0.76 nJ at tt (37.7 uW from the flow, typical Liberty, inputs at 0.1
+toggles a period, over 20.25 us); since the analog part turns off 1 us after done, leaving
+en high adds only leakage.
+
+In the precision mode one reading at tt took 261.75 us from en to done, 52.1 uA of
+analog current on average and 16.4 nJ from VDDA (`make precision`, outside CI, on the
+circuits of commit 28dc8f4), and about 9.9 nJ more in the logic at 37.7 uW.
 
 ## What changed from the usual voltage-input SAR, and why
 

@@ -407,8 +407,10 @@ Runs: `make logic-run`, `make reset-run`, `make flow-run`, scratch d_cosim decks
 - **The comparator bench gave no figure at ss, bcs, -40 C, 1.26 V and fell back to a
   transient operating point at tt, 1.14 V.** Cause: the DC sweep's first point (and one
   offset-search step) failed in the bias's replica npn after gmin and source stepping.
-  Fix: `rshunt` of 1 Tohm in the comparator's stand-ins; every operating point now
-  converges directly.
+  Fix: `rshunt` of 1 Tohm in the comparator bench; every operating point now converges
+  directly. In the shared stand-ins it also reached the model's offset deck, where
+  mismatch samples 4 and 21 then lost their first operating point (CI run of 28dc8f4), so
+  it stays in the comparator bench alone.
 - **A pair-bench run ended before its second conversion.** Cause: `resume` after a `stop`
   continues only to the transient's own end time (30 us). Fix: the transient runs to
   45 us and the stop ends it.
@@ -432,7 +434,10 @@ Runs: `make logic-run`, `make reset-run`, `make flow-run`, scratch d_cosim decks
   the front end alone converged only by source stepping, or directly from a full nodeset.
   A full nodeset in the noise deck did not help at tt. Fix: `rshunt` of 100 Gohm in the
   noise deck (1 Gohm also converged, but its 1 nA at 1 V spoiled the 2 fF unit capacitor
-  read at 10 kHz); the unit capacitors are now read at 1 MHz.
+  read at 10 kHz); the unit capacitors are now read at 1 MHz. The cold operating point one
+  degree up still failed at tt, 85 C (the match bench, CI run of 28dc8f4) and, with
+  10 Gohm, at ff_hot: that step is now a DC sweep from the corner's temperature, whose
+  second point starts from the first.
 - **A conversion at ss, 1.14 V, 85 C stopped again** ('timestep too small' in the DAC's
   power-down gate gs as act rose, 7.75 us). Cause: the DAC's row-long control nets had no
   capacitance. Fix: estimated wire loads on them (20 fF each, 200 um of Metal2), as the
