@@ -135,7 +135,10 @@ from the same run:
 | logic_power, logic_leakage, measured | at least 0 | 37.7 uW, 368 nW | met |
 | fe_block_slope (cictherm_fe.toml), the extracted front end alone | at least 1.25 codes/C | 1.292 codes/C (ss_cold) | met; DRC clean, LVS match, 31816 um^2 |
 
-The precision pair on transistors (row prec_pair, same run): codes PAIR309 / 397 / 473 at tt (309.6 / 397.2 / 473.0), 309 / 396 / 471 at ss_cold (309.6 / 396.7 / 471.8), 308 / 396 / 472 at ff_hot (308.9 / 396.7 / 472.9)..
+The precision pair on transistors (row prec_pair, same run): codes 397 and 397 at tt (1024 mu
+397.20 and 397.27); 309 and 309 at ss_cold (1024 mu 309.57 and 309.77); 472 and 472 at
+ff_hot (1024 mu 472.90 and 472.85), the second of each pair with the npn groups swapped,
+unit 1 on the I side and the DAC complemented.
 
 One whole precision enable at tt (`make precision`, outside CI, on the circuits of commit
 28dc8f4, 2026-12-25): all 18 codes 397 (1024 mu from each conversion's VBH and VBL at
