@@ -270,5 +270,5 @@ Other repairs from the review of the built design
   both supply ends (document cictherm crossings).
 - The cdac bench starts from the all-zero state, as the conversion does, instead of an
   operating point reached through ngspice's transient fallback.
-- Project files name no issue and no person: the design notes, the crossings page and the
-  vcm stability deck were mended.
+- No project file names a work item or a person any more: the design notes, the
+  crossings page and the vcm stability deck were mended.

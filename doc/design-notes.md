@@ -400,7 +400,10 @@ Runs: `make logic-run`, `make reset-run`, `make flow-run`, scratch d_cosim decks
   13 kohm in series with a transmission gate weakest at mid levels and the DAC's PMOS-only
   VBL switches, which lose their overdrive hot (about 63 kohm um at 0.54 V, 85 C); the
   30 pF on VBH recovers through its switch too. Fix: the DAC's VBL switches doubled (bit 9
-  64 um) and the front end's output switches at 32/32 um (VBH) and 24/24 um (VBL).
+  64 um). With the front end's drawn gates in the stand-ins (P 25u and N 10u at VBH, P 20u
+  and N 10u at VBL) the bench reads 667 ns at ss, 27 C and 691.5 ns at ss, 85 C (CI run of
+  a900835): met, with 8.5 ns to spare. Wider gates (32/32 and 24/24 um) read 653 and
+  665 ns in a scratch run; they were not drawn.
 - **A wide switch looked slower than a narrow one.** Cause: one 32 um finger of the kit's
   LV PMOS simulates about 20 times its resistance (16 um: +15 %, 20 um: twice). Fix:
   fingers of at most 4 to 5 um in every switch.

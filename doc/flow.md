@@ -81,7 +81,9 @@ Inputs are driven by sg13g2_buf_4, and each output carries a load of 10 fF.
 ## Results
 
 Command, on 2026-12-25, with the precision mode, the off output and the two pairs of trim
-words: `make flow-run` (flow/run.sh starts from a clean `build/flow`).
+words: `make flow-run` (flow/run.sh starts from a clean `build/flow`), on the RTL of commit
+28dc8f4. The CI run of a900835 (same RTL) printed the same route violations, slack, power
+and leakage.
 
 | figure | value | row |
 |---|---|---|
