@@ -28,7 +28,9 @@ def deck(name, temp=None):
 
 
 def run(tag, name, temp=None):
-    """Run one deck in its own folder; its printed figures, or BlockError."""
+    """Run one deck in its own folder (one a temperature); its printed figures, or BlockError."""
+    if temp is not None:
+        tag = f"{tag}_t{temp:+.0f}"
     d, text = convrun.ngspice(tag, deck(name, temp))
     figs = {}
     for ln in text.splitlines():

@@ -1,4 +1,4 @@
-"""Command benches made of whole-circuit conversions: slope, trim and step."""
+"""Command benches made of whole-circuit conversions: conv and step."""
 import os
 import re
 import subprocess
@@ -10,8 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from meas import conv, trim  # noqa: E402
 
-PARALLEL = 2
-TEMPS = {"slope": [-40.0, 85.0], "trim": [-40.0, 0.0, 27.0, 55.0, 85.0]}
+PARALLEL = 3
+TEMPS = [-40.0, 27.0, 85.0]
+TEMPS_TT = [-40.0, 0.0, 27.0, 55.0, 85.0]   # the trim row's five points
 STEP_V = -0.010
 
 
@@ -40,10 +41,6 @@ def deck(temp, dvstep):
     body = (ROOT / "benches/conv.sp").read_text().split("\n", 1)[1]
     body = body.replace("$ROOT", str(ROOT))
     body = body.replace(".param dvstep=0", f".param dvstep={dvstep}")
-    # these benches read only the residue, 0.4 us after done: stop 0.5 us after it
-    if "let t_end = t_done + 3u" not in body:
-        raise SystemExit("benches/conv.sp: no 'let t_end = t_done + 3u' line")
-    body = body.replace("let t_end = t_done + 3u", "let t_end = t_done + 0.5u")
     where = "the corner's temperature" if temp is None else f"{temp} C"
     head = [f"cictherm conversion at {where} (benches/convrun.py)",
             f".include {os.environ['SIGNOFF_HEADER']}",
@@ -71,39 +68,76 @@ def ngspice(tag, text):
     return d, logtext
 
 
-def run_one(tag, temp, dvstep):
+def run_one(tag, temp, dvstep, need_done=True):
+    """One whole conversion in its own folder: its figures (SystemExit without done)."""
     d, _ = ngspice(tag, deck(temp, dvstep))
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     fig = conv.analyse(d / "conv_wave.txt", header, cells,
                        conv.env_float("SIGNOFF_VDD"), conv.env_float("SIGNOFF_VDDD"))
-    if not fig.get("completed"):
+    if need_done and not fig.get("completed"):
         raise SystemExit(f"no completed conversion in {d}")
     return fig
 
 
+def tag_of(temp):
+    return f"t{temp:+.0f}"
+
+
+def conv_bench():
+    """Every temperature of the corner converted once, model codes from block decks."""
+    import modelrun
+    tt = os.environ.get("SIGNOFF_CORNER") == "tt"
+    temps = TEMPS_TT if tt else TEMPS
+    model_temps = [-40.0, 27.0, 85.0] if tt else [27.0]
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        runs = [pool.submit(run_one, tag_of(tp), tp, 0.0, False) for tp in temps]
+        # FIFO: the fe deck starts before any task that waits for it
+        fe = pool.submit(modelrun.blocks.front_end)
+        params = {tp: pool.submit(lambda t: modelrun.params_at(t, fe.result()), tp)
+                  for tp in model_temps}
+        figs = [r.result() for r in runs]
+        params = {tp: p.result() for tp, p in params.items()}
+    bad = []
+    for tp, f in zip(temps, figs):
+        print(f"conversion at {tp:g} C in {tag_of(tp)}:")
+        conv.print_figures({k: v for k, v in f.items() if k != "i_avg_ua"})
+        if not f.get("completed"):
+            bad.append(f"{tp:g} C (no done)")
+        elif not f.get("valid"):
+            bad.append(f"{tp:g} C (code {f['code']}, 1024 mu {f['mu_1024']:.2f})")
+    print(f"temps_converted = {len(temps) - len(bad)}")
+    if bad:
+        raise SystemExit("conv: invalid code at " + ", ".join(bad))
+    by_t = dict(zip(temps, figs))
+    print(f"i_avg_ua = {by_t[27.0]['i_avg_ua']:.6g}")
+    fr = [by_t[t]["frac_code"] for t in (-40.0, 85.0)]
+    ic = [by_t[t]["code"] for t in (-40.0, 85.0)]
+    print(f"int_codes_per_c = {trim.slope([-40.0, 85.0], ic):.5f}")
+    print(f"codes_per_c = {trim.slope([-40.0, 85.0], fr):.5f}")
+    if tt:
+        errs = trim.trim_errors(temps, [f["frac_code"] for f in figs])
+        for tp, e in zip(temps, errs):
+            print(f"trim_err_at_{'m' if tp < 0 else ''}{abs(tp):.0f}_c = {abs(e):.4f}")
+        print(f"trim_error_c = {max(abs(e) for e in errs):.4f}")
+    diffs = {}
+    for tp, p in params.items():
+        code = modelrun.model_code(p, tp)
+        diffs[tp] = abs(code - by_t[tp]["code"])
+        print(f"model_code_at_{'m' if tp < 0 else ''}{abs(tp):.0f} = {code}")
+    print(f"code_diff_27 = {diffs[27.0]}")
+    if tt:
+        print(f"code_diff_ends = {max(diffs[-40.0], diffs[85.0])}")
+
+
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    if mode in TEMPS:
-        temps = TEMPS[mode]
-        with ThreadPoolExecutor(PARALLEL) as pool:
-            figs = list(pool.map(lambda tp: run_one(f"t{tp:+.0f}", tp, 0.0), temps))
-        for tp, f in zip(temps, figs):
-            tag = f"{'m' if tp < 0 else ''}{abs(tp):.0f}"
-            print(f"code_{tag} = {f['code']}")
-            print(f"frac_code_{tag} = {f['frac_code']:.4f}")
-            print(f"mu_1024_{tag} = {f['mu_1024']:.4f}")
-        fr = [f["frac_code"] for f in figs]
-        ic = [f["code"] for f in figs]
-        if mode == "slope":
-            print(f"int_codes_per_c = {trim.slope(temps, ic):.5f}")
-            print(f"codes_per_c = {trim.slope(temps, fr):.5f}")
-        else:
-            errs = trim.trim_errors(temps, fr)
-            for tp, e in zip(temps, errs):
-                tag = f"{'m' if tp < 0 else ''}{abs(tp):.0f}"
-                print(f"err_{tag}_c = {abs(e):.4f}")
-            print(f"error_c = {max(abs(e) for e in errs):.4f}")
+    if mode == "conv":
+        import blocks
+        try:
+            conv_bench()
+        except (blocks.BlockError, conv.ConvError, ValueError) as exc:
+            raise SystemExit(f"convrun conv: {exc}")
     elif mode == "step":
         f = run_one("step", None, STEP_V)
         conv.print_figures(f)
@@ -112,7 +146,7 @@ def main():
         print(f"step_err_lsb = {f['frac_err_lsb']:.4f}")
         print(f"step_in_convert = {1 if inside else 0}")
     else:
-        raise SystemExit("usage: convrun.py slope|trim|step")
+        raise SystemExit("usage: convrun.py conv|step")
 
 
 if __name__ == "__main__":

@@ -1,15 +1,13 @@
-"""Command benches of the model: model (its figures) and match (model against transistors)."""
+"""Command bench of the model: its figures from this run's block simulations."""
 import csv
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
-import convrun  # noqa: E402
 from meas import conv  # noqa: E402
 from model import Params, convert, draw_arrays, figures, parse_cdac  # noqa: E402
 
@@ -25,9 +23,11 @@ def is_mismatch_run():
     return "_mismatch" in Path(os.environ["SIGNOFF_HEADER"]).read_text()
 
 
-def params_at(temp_c):
-    """The model's parameters from this run's block simulations at temp_c (None: corner)."""
-    temps, vbh, vbl = blocks.front_end()
+def params_at(temp_c, fe=None):
+    """The model's parameters from this run's block simulations at temp_c (None: corner).
+
+    fe: the fe deck's (temps, vbh, vbl) of this run, when a caller has it already."""
+    temps, vbh, vbl = blocks.front_end() if fe is None else fe
     comp = blocks.comparator(temp_c)
     dac = blocks.dac(temp_c)
     t = conv.env_float("SIGNOFF_TEMP") if temp_c is None else temp_c
@@ -74,20 +74,11 @@ def model_bench():
             w.writerow([f"{t:g}", f"{e:.5f}", f"{r:.5f}", f"{c:.4f}"])
 
 
-def match_bench():
-    temp = conv.env_float("SIGNOFF_TEMP")
-    with ThreadPoolExecutor(2) as pool:
-        transistor = pool.submit(convrun.run_one, "conv", temp, 0.0)
-        p = params_at(temp)
-        fig = transistor.result()
+def model_code(p, temp_c):
+    """The noiseless code at temp_c, nominal units from this run's netlist."""
     arrays = draw_arrays(dac_units(), p.cj_f_um2, p.cjsw_f_um, None)
-    vbh, vbl = p.fe_at(temp)
-    code = int(convert(p, arrays, vbh, vbl)[()])
-    print_params(p, arrays)
-    print(f"model_code = {code}")
-    print(f"transistor_code = {fig['code']}")
-    print(f"transistor_frac_code = {fig['frac_code']:.4f}")
-    print(f"code_diff = {abs(code - fig['code'])}")
+    vbh, vbl = p.fe_at(temp_c)
+    return int(convert(p, arrays, vbh, vbl)[()])
 
 
 def main():
@@ -95,10 +86,8 @@ def main():
     try:
         if mode == "model":
             model_bench()
-        elif mode == "match":
-            match_bench()
         else:
-            raise SystemExit("usage: modelrun.py model|match")
+            raise SystemExit("usage: modelrun.py model")
     except (blocks.BlockError, conv.ConvError, ValueError) as exc:
         raise SystemExit(f"modelrun {mode}: {exc}")
 

@@ -76,17 +76,22 @@ def save(fig, path):
 
 
 # ---- (a) code against temperature ----
+def conv_dirs(run, corner, temp):
+    """The conv bench's folder of one conversion, and its corner's folder (header, cells)."""
+    base = run / f"spec/conv/{corner}"
+    return base / f"t{temp:+d}", base
+
+
 def corner_codes(run):
     out = {}
     for c in CORNERS:
-        figs = [conversion(run / f"spec/conv/{c}_temp_{t}") for t in CORNER_TEMPS]
+        figs = [conversion(*conv_dirs(run, c, t)) for t in CORNER_TEMPS]
         out[c] = figs
     return out
 
 
 def trim_points(run):
-    base = run / "spec/trim/tt"
-    return [conversion(base / f"t{t:+d}", deck_dir=base) for t in TRIM_TEMPS]
+    return [conversion(*conv_dirs(run, "tt", t)) for t in TRIM_TEMPS]
 
 
 def plot_codes(corners, tpts, caption, path):
@@ -99,7 +104,7 @@ def plot_codes(corners, tpts, caption, path):
                 label=f"{c}: code ({s:.3f} codes/C)")
         ax.plot(CORNER_TEMPS, fr, "-", color=colour, lw=0.8)
     ax.plot(TRIM_TEMPS, [f["frac_code"] for f in tpts], "kx", ms=6,
-            label="tt, trim bench: fractional code")
+            label="tt, 0 and 55 C: fractional code")
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("code")
     ax.set_title("Code against temperature (transistors; lines: fractional code)", fontsize=10)
@@ -164,11 +169,11 @@ def plot_trim_error(tpts, band, caption, path):
 
 # ---- (c), (d) one conversion at tt ----
 def conversion_window(run):
-    d = run / "spec/conv/tt"
-    f = conversion(d)
+    d, base = conv_dirs(run, "tt", 27)
+    f = conversion(d, base)
     w = read_wrdata(d / "conv_wave.txt", conv.VECTORS)
     t = w["time"]
-    vdd = param(conv.run_files(d)[0], "vdd")
+    vdd = param(conv.run_files(base)[0], "vdd")
     t_en = first_crossing(t, w["en"], vdd / 2)
     t0, t1 = t_en - 0.5e-6, f["t_done_us"] * 1e-6 + 1.5e-6
     sel = (t >= t0) & (t <= t1)
@@ -234,7 +239,7 @@ def energy_table(run, corners):
     print("|---|---|---|---|---|---|")
     for c, figs in corners.items():
         f = figs[CORNER_TEMPS.index(own[c])]
-        vdd = param(conv.run_files(run / f"spec/conv/{c}_temp_{own[c]}")[0], "vdd")
+        vdd = param(conv.run_files(conv_dirs(run, c, own[c])[1])[0], "vdd")
         e_nj = f["i_avg_ua"] * vdd * f["t_valid_us"] * 1e-3
         print(f"| {c} | {own[c]} C | {f['t_valid_us']:.2f} us | {f['i_avg_ua']:.1f} uA | "
               f"{vdd:.2f} V | {e_nj:.2f} nJ |")
