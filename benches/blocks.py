@@ -10,6 +10,9 @@ import fe_post
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+# read by the decks: skip what only their own benches print (fe.sp's other sweeps,
+# noise.sp's figures in degrees)
+MODEL_ONLY = "set model_only"
 
 
 class BlockError(RuntimeError):
@@ -29,7 +32,7 @@ def deck(name, temp=None):
 
 def run(tag, name, temp=None):
     """Run one deck in its own folder; its printed figures, or BlockError."""
-    d, text = convrun.ngspice(tag, deck(name, temp))
+    d, text = convrun.ngspice(tag, deck(name, temp), init=[MODEL_ONLY])
     figs = {}
     for ln in text.splitlines():
         m = FIGURE.match(ln.strip())

@@ -53,11 +53,12 @@ def deck(temp, dvstep):
     return "\n".join(head) + "\n" + body
 
 
-def ngspice(tag, text):
-    """Run a deck in its own folder under SIGNOFF_DIR; the folder and ngspice's log."""
+def ngspice(tag, text, init=()):
+    """Run a deck in its own folder under SIGNOFF_DIR; the folder and ngspice's log.
+    init: more .spiceinit lines (such as variables that the deck reads)."""
     d = Path(os.environ["SIGNOFF_DIR"]) / tag
     d.mkdir(parents=True, exist_ok=True)
-    (d / ".spiceinit").write_text(spiceinit())
+    (d / ".spiceinit").write_text(spiceinit() + "".join(f"{ln}\n" for ln in init))
     (d / "run.sp").write_text(text)
     with open(d / "run.log", "w") as log:
         rc = subprocess.call(["ngspice", "-b", "run.sp"], cwd=d, stdout=log,
