@@ -37,6 +37,8 @@ option numdgt=12
 * currents at the corner. One instance in every state: a mismatch run keeps its draw.
 dc temp 85 -40 -1
 wrdata fe_temp.txt v(vbh) v(vbl) i(vbias) i(vfe) v(bias_ok) v(vdd_f) v(xfe.np) v(xfe.nq) v(xfe.d0) v(xfe.d1)
+* the model takes this sweep alone (benches/blocks.py sets model_only); the rest is this bench's
+if not $?model_only
 alterparam i_t=0.5u
 reset
 dc temp 85 -40 -1
@@ -60,5 +62,6 @@ alterparam i_t=-0.5u
 reset
 dc temp 85 -40 -1
 wrdata fe_sn.txt v(vbh) v(vbl) v(xfe.np) v(xfe.nq)
+end
 .endc
 .end
