@@ -100,14 +100,15 @@ set dvbe0_s = "$&dvbe0"
 set vbh0_s = "$&vbh0"
 set mu0_s = "$&mu0"
 * one degree up as a DC sweep from the corner's temperature, so the second point starts
-* from the first (a cold operating point at T + 1 failed at 85 C, tt and ff)
+* from the first (a cold operating point at T + 1 failed at 85 C, tt and ff). The model
+* takes no figure in degrees: its runs (model_only, set by benches/blocks.py) skip them.
+if not $?model_only
 dc temp $tc0_s $tc1_s 1
 let dvbe1 = v(vbh)[1] - v(vbl)[1]
 let mu1 = $alpha_s*dvbe1/(v(vbh)[1] + $alpha_s*dvbe1)
 set mu1_s = "$&mu1"
 op
-let tkel = v(tk)
-let tcheck = tkel - 273.15 - $tc0_s
+let tcheck = v(tk) - 273.15 - $tc0_s
 echo "temp_restored_err = $&tcheck"
 let codes_per_c = 1024*($mu1_s - $mu0_s)
 let code_mu = 1024*$mu0_s
@@ -117,6 +118,8 @@ echo "vbh_v = $vbh0_s"
 echo "dvbe_mv = $&dvbe_mv"
 echo "code_mu = $&code_mu"
 echo "codes_per_c = $&codes_per_c"
+end
+let tkel = v(tk)
 let kt = 1.380649e-23*tkel
 set kt_s = "$&kt"
 let gml = @n.xl1r.nsg13_lv_pmos[gm]
@@ -125,12 +128,18 @@ let vtn = @n.xc.xl5.nsg13_lv_nmos[vth]
 set gml_s = "$&gml"
 set il_s = "$&il"
 set vtn_s = "$&vtn"
+* the model's runs take 10 kHz from the pole's sweep below: one operating point less
+if $?model_only
+ac dec 50 10k 1g
+let gain = mag(v(xc.xr)[0] - v(xc.xt)[0])
+let ctop = mag(i(Vd)[0])/(2*pi*10k)
+else
 ac lin 1 10k 10k
 let gain = mag(v(xc.xr) - v(xc.xt))
 let ctop = mag(i(Vd))/(2*pi*10k)
+end
 let ctop_pf = 1e12*ctop
 let v_lsb_uv = 1e6*$cu_s*($vbh0_s + $alpha_s*$dvbe0_s)/ctop
-let v_degc_uv = v_lsb_uv*$cpc_s
 set gain_s = "$&gain"
 let ft_in = @n.xc.xp1.nsg13_lv_pmos[gm]/(2*pi*@n.xc.xp1.nsg13_lv_pmos[cgg])
 let fmax = 3*ft_in
@@ -139,11 +148,14 @@ echo "ft_in_mhz = $&ft_in_mhz"
 set fmax_s = "$&fmax"
 set ctop_s = "$&ctop"
 set vlsb_s = "$&v_lsb_uv"
-set vdeg_s = "$&v_degc_uv"
 echo "gain = $&gain"
 echo "ctop_pf = $&ctop_pf"
 echo "v_lsb_uv = $&v_lsb_uv"
+if not $?model_only
+let v_degc_uv = v_lsb_uv*$cpc_s
+set vdeg_s = "$&v_degc_uv"
 echo "v_degc_uv = $&v_degc_uv"
+end
 * weights of VBH and VBL at the top plate for source 3, from this run's units and C_top
 let w_vbh = 410*$cu_s*(1 + $alpha_s)/ctop
 let w_vbl = 614*$cu_s*$alpha_s/ctop
@@ -160,7 +172,9 @@ echo "w_hold = $&w_hold"
 let mw_hold = -w_hold
 alter Ehb gain = $&mw_hold
 * the preamp's pole, and its gain at the strobe: 500 ns after its reset (R20, R21)
+if not $?model_only
 ac dec 50 10k 1g
+end
 let hp = mag(v(xc.xr) - v(xc.xt))
 let hp0 = -999
 let fp3 = -999
@@ -299,9 +313,11 @@ echo "latch_uv = $&latch_uv"
 * ---- total, in LSB and in degrees at this corner ----
 let total_uv = sqrt($preamp_s^2 + latch_uv^2 + $frozen_s^2 + $fe_s^2)
 let total_lsb = total_uv/$vlsb_s
-let repeat_c_rms = total_uv/$vdeg_s
 echo "total_uv = $&total_uv"
 echo "total_lsb = $&total_lsb"
+if not $?model_only
+let repeat_c_rms = total_uv/$vdeg_s
 echo "repeat_c_rms = $&repeat_c_rms"
+end
 .endc
 .end
