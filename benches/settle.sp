@@ -19,9 +19,13 @@ Xdut VDDA 0 smpt smp act 0 b9 blo blo blo blo blo blo blo blo blo vbh vbl vcm to
 .control
 set num_threads=1
 let nfail = 0
-ac lin 1 10k 10k
-let c1 = mag(i(Vt1))/(2*pi*10k)
-let c2 = mag(i(Vt2))/(2*pi*10k)
+save v(top)
+tran 0.5n 2.3u 0 5n
+* the test units as the kit's model sets them at this corner and temperature, read from
+* the transient's instances (an ac analysis read the same to the last digit, at the cost
+* of a second operating point: 4 to 5 s)
+let c1 = @c.xct1.c1[capacitance]
+let c2 = @c.xct2.c1[capacitance]
 let cjsw = (c2 - c1)/(104e-6 - 40e-6)
 let cj = (c1 - cjsw*40e-6)/100e-12
 * per um and per um^2
@@ -30,8 +34,6 @@ let cjsw_f_um = cjsw*1e-6
 echo "cj_f_um2 = $&cj_f_um2"
 echo "cjsw_f_um = $&cjsw_f_um"
 
-save v(top)
-tran 0.5n 2.3u 0 5n
 let vho = -9
 let vf = -9
 let va = -9
