@@ -4,10 +4,10 @@ cictherm comparator offset: bisection on top - held vcm, for the model
 .control
 set num_threads=1
 * en and smpt high (the stand-ins' DC parts), act low: vh follows vcm, as in the comp bench's search
-op
-let vhalf = v(VDDA)/2
+* supply from Vdd's first PWL level, VDDA at the operating point (an op for it cost 1 s)
+let vdd0 = @Vdd[pwl][1]
+let vhalf = vdd0/2
 set vhalf_s = "$&vhalf"
-let vdd0 = v(VDDA)
 set vdd_s = "$&vdd0"
 * one decision from the operating point, product bit timing: prst 10..260 ns, strb 750..1000 ns
 * (decisions repeated in one transient read 130 uV lower at tt; the tt conversion's code
