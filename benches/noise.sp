@@ -128,7 +128,8 @@ let vtn = @n.xc.xl5.nsg13_lv_nmos[vth]
 set gml_s = "$&gml"
 set il_s = "$&il"
 set vtn_s = "$&vtn"
-* the model's runs take 10 kHz from the pole's sweep below: one operating point less
+* a model run (model_only) sweeps for the pole here and reads 10 kHz from its first point:
+* one operating point less
 if $?model_only
 ac dec 50 10k 1g
 let gain = mag(v(xc.xr)[0] - v(xc.xt)[0])
@@ -171,7 +172,8 @@ set whold_s = "$&w_hold"
 echo "w_hold = $&w_hold"
 let mw_hold = -w_hold
 alter Ehb gain = $&mw_hold
-* the preamp's pole, and its gain at the strobe: 500 ns after its reset (R20, R21)
+* the preamp's pole, and its gain at the strobe: 500 ns after its reset (R20, R21); a model
+* run has swept above
 if not $?model_only
 ac dec 50 10k 1g
 end
