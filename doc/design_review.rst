@@ -3,7 +3,9 @@ Design review of cictherm
 
 Every finding of the reviews of the plan (R1 to R8, design review of the architecture
 plan), of the first cut (R9 to R19), the second review's three cases and the review of
-the built design and of the precision-mode plan (R20 to R26), each with its
+the built design and of the precision-mode plan (R20 to R26) and the review of the precision
+mode as built and of the plan for CI's cost, the noise margin and the drawn DAC and
+comparator (R27 to R31), each with its
 failing case, severity, fix, the test or run that covers it and where it stands. Where
 it stands is the CI run of commit a900835 (`.ci/run` on a clean clone, 2026-12-25) unless the row names another run; its figures
 are in the README. The second review's cases are described below the table.
@@ -222,6 +224,41 @@ are in the README. The second review's cases are described below the table.
      - the budget line takes the worst temperature
      - belongs to the precision mode's model rows, later work
      - open: later work
+   * - R27
+     - The repeatability estimate had 0.3 % of margin, and the drawn DAC will take it
+     - high
+     - ff_hot: 0.2494 C rms against 0.25; about 1 pF more on the top plate lowers the signal a degree by about 5 %
+     - R27FIX
+     - row repeatability at every corner; the noise bench prints the largest devices of the frozen and decision terms; rows startup_bias_ok_after_bias_a, _b and startup_bias_lead_mismatch for bias_ok's lead
+     - R27STAND
+   * - R28
+     - CI could not finish on a two-core machine
+     - high
+     - 277 core-minutes against 120 minutes on two cores; 15 of 35 whole-circuit conversions repeated a condition
+     - one command bench, conv, converts each whole-circuit condition once (three temperatures a corner, five at tt) and runs the model's block decks for the model's code; the benches slope, trim and match are gone; the model bench's block decks are lean; the longest project rows come first
+     - the CI run's duration and CPU time, printed by .ci/run; rows conv_temps and conv_temps_tt
+     - R28STAND
+   * - R29
+     - A conversion bench that loops temperatures can hide a failed one
+     - high
+     - an invalid conversion at 85 C dropped its t_valid_us and t_valid passed on the other two; i_avg_ua at 85 C judged against the 27 C limit; runs shortened to done + 0.5 us lost the current after off
+     - conv prints every conversion's figures under the same names and then exits non-zero unless each one completed with a valid code; i_avg_ua from the 27 C conversion alone; every run keeps its 3 us after done (the step bench's too)
+     - rows conv_temps and conv_temps_tt (at least 3 and 5 conversions); rows t_valid, off_after_done and i_after_done judge every conversion's value
+     - R29STAND
+   * - R30
+     - The extracted DAC's alpha is not the schematic's
+     - high
+     - every corner: the driven Metal5 plate past the MIM under the top net lowers alpha from 7.80 to about 7.38, the codes by about 13 at 27 C
+     - the benches and the model take the drawn array's own weights; the B unit is resized so that alpha stays near 7.8
+     - belongs to the drawn DAC, later work
+     - open: later work (the DAC is still a schematic)
+   * - R31
+     - What exists only in the DAC's schematic stops reaching the simulation once it is drawn
+     - high
+     - a capacitance-only extraction drops the row resistors and R24's drift returns; the fault cdac_unit_on_wrong_bit patches the schematic only
+     - draw the row resistors as kit rsil devices; the generator writes placement and netlist together and the fault is planted there
+     - belongs to the drawn DAC, later work
+     - open: later work (the DAC is still a schematic)
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -455,3 +455,34 @@ Runs: `make logic-run`, `make reset-run`, `make flow-run`, scratch d_cosim decks
   0.002 LSB).
 - **A 10 ns maximum step for the whole circuit stopped** ('timestep too small' in the DAC's
   gate u3 at 17.3 us, tt), so the conversions keep 5 ns.
+
+## CI's time and the conversion bench (R28, R29), 2026-12-26
+
+- **The first cut of the conv bench shared its block decks' folders across temperatures.**
+  Cause: the model's offset, noise and settling decks ran under one fixed folder name, and
+  the bench runs the decks for 27, -40 and 85 C side by side, so three ngspice runs wrote
+  the same run.log. Fix: each block deck that runs at a given temperature has a folder of
+  its own (`offset_t+27` and so on). Run: `signoff sim signoff/cictherm.toml conv --corner
+  tt` (its figures held: the codes matched the model, but the logs could have crossed).
+- **A `signoff sim` of the model bench at one corner also ran its 30 mismatch samples on
+  every core.** Cause: the model's rows carry `samples = 30`, and `signoff sim` runs them
+  unless given `--samples 0`. Fix: model-deck timings while working use `--samples 0 -j 1`.
+- **Model decks: where the time goes.** Each ac, noise, op, dc or tran analysis solves the
+  operating point anew; in the noise deck that takes about 1567 Newton iterations under
+  dynamic gmin stepping (about 4.3 s at tt, 83 % of the deck), while the 405 noise
+  frequency points cost about 2 s. Nodesets of the bias alone, of the thermal nodes alone
+  or of all but one block did not help, nor did turning off the HBT's self-heating; the
+  convergence options (gminfactor, noopiter, itl1, itl2, abstol, source stepping) moved the
+  count erratically from 879 to 5148. Fix: the model's runs skip analyses rather than
+  points (a `model_only` variable in their .spiceinit): the fe deck runs one sweep of six,
+  the noise deck skips the one-degree step and the figures in degrees, the settling deck
+  reads its two test units after the transient instead of in an ac analysis, and the
+  offset deck reads the supply from its source. Every figure that the model takes is the
+  same to the printed digit at tt, ff_hot and two mismatch samples; a model run fell from
+  about 107 to about 64 CPU seconds. Runs: `signoff sim signoff/cictherm.toml model
+  --corner tt|ff_hot|ss_cold --samples 0 -j 1`, and `--samples 2` at tt.
+- **Coarser noise and settling analyses were tried and left out**: `dec 10` and `dec 5` in
+  the noise deck moved the terms by up to 0.18 % and 0.86 %; a 10 ns maximum step in the
+  settling deck moved tau by 0.13 % at ff_hot; `uic` moved tau from 86.42 to 83.09 ns.
+  KLU would take 55 s off the settling deck at ss_cold only, and moves tau by up to
+  0.034 %; not used.
