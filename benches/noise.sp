@@ -70,12 +70,30 @@ Vlp lp 0 0.2
 set num_threads=1
 * ---- one LSB and one degree at the top plate ----
 * Cu and alpha = C_B unit / Cu from the single units (the generator's sides: A 1.14 um,
-* B 3.275 x 3.28 um; 2.1318 fF and 7.8044 at the typical cap corner)
+* B 3.275 x 3.28 um; 2.1318 fF and 7.8044 at the typical cap corner). A model run
+* (model_only, set by benches/blocks.py) makes its one sweep for the pole here and reads
+* them at its 1 MHz point, 100 points above 10 kHz: one operating point less
+if $?model_only
+ac dec 50 10k 1g
+if abs(frequency[100]/1meg - 1) > 1e-9
+  echo "noise: the sweep's point 100 is not at 1 MHz"
+  quit 1
+end
+let icu = i(Vcu)[100]
+let icb = i(Vcb)[100]
+let icp = i(Vcp)[100]
+let ich = i(Vch)[100]
+else
 ac lin 1 1meg 1meg
-let cu = mag(i(Vcu))/(2*pi*1meg)
-let alpha = mag(i(Vcb))/mag(i(Vcu))
-let cpm = mag(i(Vcp))/(2*pi*1meg)
-let chu = mag(i(Vch))/(2*pi*1meg)
+let icu = i(Vcu)
+let icb = i(Vcb)
+let icp = i(Vcp)
+let ich = i(Vch)
+end
+let cu = mag(icu)/(2*pi*1meg)
+let alpha = mag(icb)/mag(icu)
+let cpm = mag(icp)/(2*pi*1meg)
+let chu = mag(ich)/(2*pi*1meg)
 let ch_pf = 10e12*chu
 set chu_s = "$&chu"
 echo "c_hold_pf = $&ch_pf"
@@ -85,9 +103,12 @@ echo "cu_ff = $&cu_ff"
 echo "alpha = $&alpha"
 set alpha_s = "$&alpha"
 set cu_s = "$&cu"
-let cb = mag(i(Vcb))/(2*pi*1meg)
+let cb = mag(icb)/(2*pi*1meg)
 set cb_s = "$&cb"
-* each analysis makes a new plot: values carried across plots as strings
+* each analysis makes a new plot: values carried across plots as strings. The model takes
+* no figure in degrees or LSB: its runs skip this operating point and what reads it, and
+* take the temperature from a unit's instance.
+if not $?model_only
 op
 let tc0 = v(tk) - 273.15
 let tc1 = tc0 + 1
@@ -100,9 +121,7 @@ set dvbe0_s = "$&dvbe0"
 set vbh0_s = "$&vbh0"
 set mu0_s = "$&mu0"
 * one degree up as a DC sweep from the corner's temperature, so the second point starts
-* from the first (a cold operating point at T + 1 failed at 85 C, tt and ff). The model
-* takes no figure in degrees: its runs (model_only, set by benches/blocks.py) skip them.
-if not $?model_only
+* from the first (a cold operating point at T + 1 failed at 85 C, tt and ff)
 dc temp $tc0_s $tc1_s 1
 let dvbe1 = v(vbh)[1] - v(vbl)[1]
 let mu1 = $alpha_s*dvbe1/(v(vbh)[1] + $alpha_s*dvbe1)
@@ -118,8 +137,10 @@ echo "vbh_v = $vbh0_s"
 echo "dvbe_mv = $&dvbe_mv"
 echo "code_mu = $&code_mu"
 echo "codes_per_c = $&codes_per_c"
-end
 let tkel = v(tk)
+else
+let tkel = @c.xcu.c1[temp] + 273.15
+end
 let kt = 1.380649e-23*tkel
 set kt_s = "$&kt"
 let gml = @n.xl1r.nsg13_lv_pmos[gm]
@@ -128,10 +149,8 @@ let vtn = @n.xc.xl5.nsg13_lv_nmos[vth]
 set gml_s = "$&gml"
 set il_s = "$&il"
 set vtn_s = "$&vtn"
-* a model run (model_only) sweeps for the pole here and reads 10 kHz from its first point:
-* one operating point less
+* a model run has swept for the pole above: it reads 10 kHz from the sweep's first point
 if $?model_only
-ac dec 50 10k 1g
 let gain = mag(v(xc.xr)[0] - v(xc.xt)[0])
 let ctop = mag(i(Vd)[0])/(2*pi*10k)
 else
@@ -140,7 +159,6 @@ let gain = mag(v(xc.xr) - v(xc.xt))
 let ctop = mag(i(Vd))/(2*pi*10k)
 end
 let ctop_pf = 1e12*ctop
-let v_lsb_uv = 1e6*$cu_s*($vbh0_s + $alpha_s*$dvbe0_s)/ctop
 set gain_s = "$&gain"
 let ft_in = @n.xc.xp1.nsg13_lv_pmos[gm]/(2*pi*@n.xc.xp1.nsg13_lv_pmos[cgg])
 let fmax = 3*ft_in
@@ -148,11 +166,12 @@ let ft_in_mhz = 1e-6*ft_in
 echo "ft_in_mhz = $&ft_in_mhz"
 set fmax_s = "$&fmax"
 set ctop_s = "$&ctop"
-set vlsb_s = "$&v_lsb_uv"
 echo "gain = $&gain"
 echo "ctop_pf = $&ctop_pf"
-echo "v_lsb_uv = $&v_lsb_uv"
 if not $?model_only
+let v_lsb_uv = 1e6*$cu_s*($vbh0_s + $alpha_s*$dvbe0_s)/ctop
+set vlsb_s = "$&v_lsb_uv"
+echo "v_lsb_uv = $&v_lsb_uv"
 let v_degc_uv = v_lsb_uv*$cpc_s
 set vdeg_s = "$&v_degc_uv"
 echo "v_degc_uv = $&v_degc_uv"
@@ -173,7 +192,7 @@ echo "w_hold = $&w_hold"
 let mw_hold = -w_hold
 alter Ehb gain = $&mw_hold
 * the preamp's pole, and its gain at the strobe: 500 ns after its reset (R20, R21); a model
-* run has swept above
+* run has swept at the start
 if not $?model_only
 ac dec 50 10k 1g
 end
@@ -314,10 +333,10 @@ echo "latch_uv = $&latch_uv"
 
 * ---- total, in LSB and in degrees at this corner ----
 let total_uv = sqrt($preamp_s^2 + latch_uv^2 + $frozen_s^2 + $fe_s^2)
-let total_lsb = total_uv/$vlsb_s
 echo "total_uv = $&total_uv"
-echo "total_lsb = $&total_lsb"
 if not $?model_only
+let total_lsb = total_uv/$vlsb_s
+echo "total_lsb = $&total_lsb"
 let repeat_c_rms = total_uv/$vdeg_s
 echo "repeat_c_rms = $&repeat_c_rms"
 end
