@@ -486,3 +486,11 @@ Runs: `make logic-run`, `make reset-run`, `make flow-run`, scratch d_cosim decks
   settling deck moved tau by 0.13 % at ff_hot; `uic` moved tau from 86.42 to 83.09 ns.
   KLU would take 55 s off the settling deck at ss_cold only, and moves tau by up to
   0.034 %; not used.
+- **Two more analyses of the noise deck went from the model's runs**: the single units
+  are read at the 1 MHz point of the pole's sweep and the temperature from a unit's
+  instance, so the ac at 1 MHz and an operating point are skipped (about 33 to 24 CPU
+  seconds at tt; the model's eight figures the same to the printed digit at tt, ff_hot
+  and two samples). On the way, `i(Vcu)[0]` on the result of a one-point ac analysis was
+  silently empty in ngspice and the bench's own run printed garbage; each branch now
+  copies the unit currents into vectors of its own. `signoff sim --samples 1` is refused
+  ("--samples 0, or 2 or more"); two samples were compared instead.
