@@ -92,13 +92,16 @@ signoff: all
 pending:
 	@echo "== signoff/pending (figures not yet met, parts not yet built)"; cat signoff/pending
 
+# the configurations side by side (each in its own folder); the logs in order once all end
 test: setup all pytest
 	@$(MAKE) --no-print-directory pending
-	@status=0; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  signoff run $$c > $(BUILD)/signoff.$$(basename $$c .toml).log 2>&1; rc=$$?; \
-	  cat $(BUILD)/signoff.$$(basename $$c .toml).log; \
-	  [ $$rc -eq 0 ] || status=1; \
+	@for c in $(CONFIGS); do \
+	  n=$(BUILD)/signoff.$$(basename $$c .toml); \
+	  rm -f $$n.rc; ( signoff run $$c > $$n.log 2>&1; echo $$? > $$n.rc ) & \
+	done; wait; status=0; for c in $(CONFIGS); do \
+	  n=$(BUILD)/signoff.$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat $$n.log; \
+	  [ "$$(cat $$n.rc)" = 0 ] || status=1; \
 	done; exit $$status
 
 # ---- one conversion at typical: code, temperature estimate, t_valid, analog current ----

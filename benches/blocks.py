@@ -10,8 +10,8 @@ import fe_post
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
-# read by the decks: skip what only their own benches print (fe.sp's other sweeps,
-# noise.sp's figures in degrees)
+# read by the decks: skip what only their own benches print (noise.sp's figures in
+# degrees)
 MODEL_ONLY = "set model_only"
 
 
@@ -55,7 +55,7 @@ def need(figs, names, where):
 
 def front_end():
     """VBH and VBL from -40 to 85 C in 1 C steps (fe deck)."""
-    d, _ = run("fe", "fe.sp")
+    d, _ = run("fe", "fe_curv.sp")
     cols = fe_post.read_points(d / "fe_temp.txt")
     fe_post.check_smooth(cols["temp"], cols["v(vbh)"], cols["v(vbl)"])
     return (np.array(cols["temp"]), np.array(cols["v(vbh)"]), np.array(cols["v(vbl)"]))

@@ -1,29 +1,5 @@
 cictherm fe bench: bias and front end from -40 to 85 C at the corner's process and supply
-
-.param swp_on=0 i_t=0
-* first-point guess: vbp one unit's Vsg under VDDA at 85 C (from all-zero the operating
-* point failed in the bias core's replica npn in 1 of 30 mismatch samples)
-.nodeset v(vbp)={vdd-0.57}
-vbias vdd_b 0 {vdd}
-vfe vdd_f 0 {vdd}
-ven en 0 {vdd}
-xbias vdd_b 0 en vbp vbn bias_ok cictherm_bias
-* controls: single mode (unit 0 on P, P on vbl); swp_on = 1 is conversion 13 of the
-* precision mode (unit 4 alone on Q, the other eight on P, Q on vbl)
-vpg0 pg0 0 {vdd}
-vpg1 pg1 0 {vdd*swp_on}
-vpg2 pg2 0 {vdd*swp_on}
-vpg3 pg3 0 {vdd*swp_on}
-vpg4 pg4 0 0
-vpg5 pg5 0 {vdd*swp_on}
-vpg6 pg6 0 {vdd*swp_on}
-vpg7 pg7 0 {vdd*swp_on}
-vpg8 pg8 0 {vdd*swp_on}
-vswp swp 0 {vdd*swp_on}
-xfe vdd_f 0 vbp vbh vbl pg0 pg1 pg2 pg3 pg4 pg5 pg6 pg7 pg8 swp cictherm_fe
-* test current into both outputs: 0, or +-0.5 uA for the closed output gates
-itl 0 vbl {i_t}
-ith 0 vbh {i_t}
+.include benches/fe_stand.inc
 
 .control
 set num_threads=1
@@ -37,8 +13,6 @@ option numdgt=12
 * currents at the corner. One instance in every state: a mismatch run keeps its draw.
 dc temp 85 -40 -1
 wrdata fe_temp.txt v(vbh) v(vbl) i(vbias) i(vfe) v(bias_ok) v(vdd_f) v(xfe.np) v(xfe.nq) v(xfe.d0) v(xfe.d1)
-* the model takes this sweep alone (benches/blocks.py sets model_only); the rest is this bench's
-if not $?model_only
 alterparam i_t=0.5u
 reset
 dc temp 85 -40 -1
@@ -62,6 +36,5 @@ alterparam i_t=-0.5u
 reset
 dc temp 85 -40 -1
 wrdata fe_sn.txt v(vbh) v(vbl) v(xfe.np) v(xfe.nq)
-end
 .endc
 .end

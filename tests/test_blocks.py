@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import convrun  # noqa: E402
 
-DECKS = ["fe.sp", "noise.sp", "settle.sp", "offset.sp"]
+DECKS = ["fe.sp", "fe_curv.sp", "noise.sp", "settle.sp", "offset.sp"]
 
 
 @pytest.fixture

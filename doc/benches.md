@@ -29,6 +29,7 @@ otherwise lowers trtol to 1 for the whole circuit.
 |---|---|---|
 | cdac | the DAC between stand-ins (VBH(T) through 1.6 kohm, VBL through 13 kohm, each through the front end's output transmission gate at its drawn size, the 30 pF on vbh; vcm 0.5 V through 1 kohm), from the all-zero state: power-down with chp low and high, then a conversion with chp low and one with chp high (TRACK, hold, codes 512, 389, 513, 511 a microsecond each), then power-down with chp high | settle_ns (worst exit of a 1/4 LSB band, both chp values), bbm_min_ns (smallest break-before-make gap of 22 transitions), mirror_max_lsb (chp high against low), pd_gates_ok, err_lsb_D, inj_lsb, i_pd_na, meas_fail |
 | fe | bias and front end, six DC sweeps from 85 to -40 C: single mode and swapped (unit 4 alone on Q), each with 0 and +-0.5 uA into both outputs; `benches/fe_post.py` takes alpha from the DAC netlist at the corner (R16) | codes_per_c, curv_c (after a 27/85 C trim), alpha_best, r_tg_vbl_ohm and r_tg_vbh_ohm (output gates, worst over temperature), drain-switch drops, dvbe_swp_* |
+| fe_curv | the fe bench's circuit (`benches/fe_stand.inc`) with its first sweep alone, 85 to -40 C in single mode; `benches/fe_post.py`. It carries the mismatch samples' curvature, and the model's block runs take VBH and VBL from it | codes_per_c, curv_c, vbh_* and dvbe_* |
 | fe_block | the front end alone on an ideal PTAT PMOS unit (analog configuration, extracted) | codes_per_c |
 | startup, comp, vcmstab, noise | see their sections below | |
 
@@ -47,7 +48,7 @@ top plate) is `benches/comp_stand.inc`, and the cdac bench's stand-ins are
 
 | bench | what it runs | main figures |
 |---|---|---|
-| model | the model's block simulations at the run's corner and sample (`benches/blocks.py`): the fe deck (VBH and VBL from -40 to 85 C), `benches/offset.sp` (eight single decisions from the operating point, bisecting top minus held vcm to 8 uV), the noise deck (the comparator's noise per decision, what the hold freezes, C_hold, the top plate's parasitic) and `benches/settle.sp` (cap_cmim's area and edge capacitance from two mismatch-free units, the settling time constant of the MSB step); then `model/` on the DAC netlist's units, with the kit's cap_cmim mismatch drawn from the sample's seed in sample runs | min_step_codes, dnl_lsb, trim_error_c (mean of 16 conversions a point, trimmed at 27 and 85 C), raw_error_c (against the nominal transfer), offset_uv, vn_uv, tau_ns, alpha; `model_err.csv` in its run folder |
+| model | the model's block simulations at the run's corner and sample (`benches/blocks.py`): the fe_curv deck (VBH and VBL from -40 to 85 C), `benches/offset.sp` (eight single decisions from the operating point, bisecting top minus held vcm to 8 uV), the noise deck (the comparator's noise per decision, what the hold freezes, C_hold, the top plate's parasitic) and `benches/settle.sp` (cap_cmim's area and edge capacitance from two mismatch-free units, the settling time constant of the MSB step); then `model/` on the DAC netlist's units, with the kit's cap_cmim mismatch drawn from the sample's seed in sample runs | min_step_codes, dnl_lsb, trim_error_c (mean of 16 conversions a point, trimmed at 27 and 85 C), raw_error_c (against the nominal transfer), offset_uv, vn_uv, tau_ns, alpha; `model_err.csv` in its run folder |
 
 The model's parameters, each with its unit and source block, are listed by
 `model.Params.table()`.
