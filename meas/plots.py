@@ -104,7 +104,7 @@ def plot_codes(corners, tpts, caption, path):
                 label=f"{c}: code ({s:.3f} codes/C)")
         ax.plot(CORNER_TEMPS, fr, "-", color=colour, lw=0.8)
     ax.plot(TRIM_TEMPS, [f["frac_code"] for f in tpts], "kx", ms=6,
-            label="tt, 0 and 55 C: fractional code")
+            label="tt, the trim row's five points: fractional code")
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("code")
     ax.set_title("Code against temperature (transistors; lines: fractional code)", fontsize=10)
