@@ -68,7 +68,7 @@ are in the README. The second review's cases are described below the table.
      - high
      - up to 2.16 LSB = 1.6 C from integer codes
      - fractional code from the final residue; V_LSB from the same run; the model fits the mean of 16 conversions a point; trim words fitted to mean integer codes
-     - trim and slope benches; pytest of the formula; model bench (trim_error_c on means of 16)
+     - conv bench (rows trim_error_transistor and slope); pytest of the formula; model bench (trim_error_c on means of 16)
      - met; rows trim_error_transistor and trim_error
    * - R8
      - The noise budget holds at every corner

@@ -204,8 +204,8 @@ that CI run.
 
 ![Code against temperature at the three corners](cictherm_code_temp.png)
 
-Code against temperature at tt, ss_cold and ff_hot (extracted), with the trim bench's
-fractional codes at tt at the trim row's five points (the conv bench).
+Code against temperature at tt, ss_cold and ff_hot (extracted), with the fractional codes
+at tt at the trim row's five points (all from the conv bench).
 
 ![Error after trim](cictherm_trim_error.png)
 
