@@ -13,6 +13,12 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 # read by the decks: skip what only their own benches print (noise.sp's figures in
 # degrees)
 MODEL_ONLY = "set model_only"
+# decks whose every analysis solves the same hard operating point anew (noise: 4.8 s each
+# at tt under gmin stepping): a first run of the circuit alone solves it once, and the
+# deck proper starts from its node voltages as .nodeset lines (0.4 s an analysis). Both
+# runs are the sample's own, in its folder; the devices' internal nodes take no nodeset.
+NODESET_DECKS = ("noise.sp", "offset.sp")
+OP_ONLY = ".control\nset num_threads=1\nset filetype=ascii\nop\nwrite op.raw\n.endc\n.end\n"
 
 
 class BlockError(RuntimeError):
@@ -30,11 +36,36 @@ def deck(name, temp=None):
     return "\n".join(head) + "\n" + body
 
 
+def op_raw(path):
+    """Node voltages of an ascii raw file of one point: {name: value}."""
+    lines = path.read_text().splitlines()
+    n = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
+    i = lines.index("Variables:")
+    names = [ln.split()[1] for ln in lines[i + 1:i + 1 + n]]
+    vals = " ".join(lines[lines.index("Values:") + 1:]).split()[1:1 + n]
+    if len(vals) != n:
+        raise BlockError(f"{path}: {len(vals)} values for {n} variables")
+    return dict(zip(names, (float(v) for v in vals)))
+
+
+def nodesets(tag, text):
+    """The circuit's operating point, solved once in tag/op, as .nodeset lines in tag."""
+    d, _ = convrun.ngspice(f"{tag}/op", text.split("\n.control\n", 1)[0] + "\n" + OP_ONLY,
+                           init=[MODEL_ONLY])
+    ns = d.parent / "nodeset.inc"
+    ns.write_text("".join(f".nodeset {k}={v:.15e}\n" for k, v in op_raw(d / "op.raw").items()
+                          if k.startswith("v(") and "#" not in k))
+    return ns
+
+
 def run(tag, name, temp=None):
     """Run one deck in its own folder (one a temperature); its printed figures, or BlockError."""
     if temp is not None:
         tag = f"{tag}_t{temp:+.0f}"
-    d, text = convrun.ngspice(tag, deck(name, temp), init=[MODEL_ONLY])
+    text = deck(name, temp)
+    if name in NODESET_DECKS:
+        text = text.replace("\n.control\n", f"\n.include {nodesets(tag, text)}\n.control\n", 1)
+    d, text = convrun.ngspice(tag, text, init=[MODEL_ONLY])
     figs = {}
     for ln in text.splitlines():
         m = FIGURE.match(ln.strip())

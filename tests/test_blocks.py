@@ -11,6 +11,21 @@ import blocks  # noqa: E402
 import convrun  # noqa: E402
 
 DECKS = ["fe.sp", "fe_curv.sp", "noise.sp", "settle.sp", "offset.sp"]
+# an operating point as ngspice writes it in ascii: a node, a branch, an internal node
+OP_RAW = """Title: t
+Plotname: Operating Point
+Flags: real
+No. Variables: 3
+No. Points: 1
+Variables:
+\t0\tv(xc.vh)\tvoltage
+\t1\ti(vdd)\tcurrent
+\t2\tv(n.xc.xl5.nsg13_lv_nmos#gp)\tvoltage
+Values:
+ 0\t6.0e-01
+\t-1.0e-06
+\t5.0e-01
+"""
 
 
 @pytest.fixture
@@ -24,6 +39,8 @@ def run_dir(tmp_path, monkeypatch):
     monkeypatch.setattr(convrun, "spiceinit", lambda: "set num_threads=1\n")
 
     def fake_call(cmd, cwd, stdout, stderr):
+        if Path(cwd).name == "op":
+            (Path(cwd) / "op.raw").write_text(OP_RAW)
         stdout.write("x_uv = 1.5\n")
         return 0
 
@@ -38,6 +55,11 @@ def test_a_model_run_sets_model_only_behind_the_runs_own_lines(run_dir, name):
     assert init == ["set num_threads=1", "set model_only"]
     deck = (d / "run.sp").read_text()
     assert ".temp 27.0" in deck
+    if name in blocks.NODESET_DECKS:
+        ns = d / "nodeset.inc"
+        assert ns.read_text() == ".nodeset v(xc.vh)=6.000000000000000e-01\n"
+        assert (d / "op" / ".spiceinit").read_text().splitlines() == init
+        deck = deck.replace(f".include {ns}\n", "")
     assert deck.endswith((ROOT / "benches" / name).read_text().split("\n", 1)[1])
     assert figs == {"x_uv": 1.5}
 
