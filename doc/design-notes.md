@@ -494,3 +494,28 @@ Runs: `make logic-run`, `make reset-run`, `make flow-run`, scratch d_cosim decks
   silently empty in ngspice and the bench's own run printed garbage; each branch now
   copies the unit currents into vectors of its own. `signoff sim --samples 1` is refused
   ("--samples 0, or 2 or more"); two samples were compared instead.
+- **Each analysis of the model's noise and offset decks solved the same hard operating
+  point anew.** ngspice has no option that carries one analysis's operating point into
+  the next, and a `.nodeset` cannot be added to a parsed circuit. Fix: `benches/blocks.py`
+  runs the deck's circuit alone once with `op`, in the sample's own folder, and the deck
+  proper includes its node voltages as `.nodeset` lines (external nodes only: ngspice
+  ignores nodesets on the devices' internal nodes). A model run fell from about 60 to
+  about 40 CPU seconds at tt (about 13 s less a tt mismatch sample, 4 s at ff_hot), with
+  every printed figure the same at tt, ff_hot and two samples. Runs: `signoff sim
+  signoff/cictherm.toml model --corner tt|ff_hot --samples 0|2 -j 1`.
+- **The mismatch samples of the front end's curvature ran all six sweeps of the fe bench**,
+  though the row reads the first alone (the other five give the output gates' and the
+  swapped state's figures, judged at the corners). Fix: bench fe_curv, the same circuit
+  (`benches/fe_stand.inc`) with the first sweep alone; the model's block runs use it too.
+  At tt both benches give curv_c 0.03062 C and 1.30785 codes/C (`signoff sim
+  signoff/cictherm.toml fe fe_curv --corner tt --samples 0`).
+- **KLU was slower for a whole conversion.** A copy of the CI run's tt, 27 C conversion with
+  `.options klu` beside the same deck on Sparse 1.3, both started together: after the same
+  CPU time Sparse had reached 14.3 us of simulated time and KLU 5.5 us. Not used.
+- **The first CI run of the conv bench (clean clone of 519a147) took 34 min 50 s and 209.4
+  core-minutes**, SIGNOFF PASS for both configurations. Cause: the conv bench's three
+  processes a slot and signoff's pools kept about 15 processes on the 8 cores, the precision
+  pair started 14 minutes in (signoff starts runs in the rows' order, the locked rows'
+  33 model runs first), and the fe bench's 30 samples ran all six sweeps. Fixes: fe_curv,
+  the nodesets above, and `make test` runs both configurations side by side.
+
