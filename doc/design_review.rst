@@ -7,7 +7,7 @@ the built design and of the precision-mode plan (R20 to R26) and the review of t
 mode as built and of the plan for CI's cost, the noise margin and the drawn DAC and
 comparator (R27 to R31), each with its
 failing case, severity, fix, the test or run that covers it and where it stands. Where
-it stands is the CI run of commit a900835 (`.ci/run` on a clean clone, 2026-12-25) unless the row names another run; its figures
+it stands is the CI run of commit 5316691 (`.ci/run` on a clean clone, 2026-12-26; the same figures as the CI run of a900835) unless the row names another run; its figures
 are in the README. The second review's cases are described below the table.
 
 .. list-table::
@@ -228,23 +228,23 @@ are in the README. The second review's cases are described below the table.
      - The repeatability estimate had 0.3 % of margin, and the drawn DAC will take it
      - high
      - ff_hot: 0.2494 C rms against 0.25; about 1 pF more on the top plate lowers the signal a degree by about 5 %
-     - R27FIX
+     - the plan's first choice: an RC filter on vbp toward the front end, with bias_ok's replica and delay source reading the filtered line
      - row repeatability at every corner; the noise bench prints the largest devices of the frozen and decision terms; rows startup_bias_ok_after_bias_a, _b and startup_bias_lead_mismatch for bias_ok's lead
-     - R27STAND
+     - open: 0.2494 C rms at ff_hot (0.2260 at tt, 0.1971 at ss_cold); the 0.225 C goal is not reached in the product. Scratch trials of the noise deck (not in the product; design notes) with RC-filtered bias outputs and a larger P1 read 0.2188 C at ff_hot, 0.198 at tt and 0.173 at ss_cold; their start-up, lead, power-down and whole-conversion rows were not run, so nothing landed
    * - R28
      - CI could not finish on a two-core machine
      - high
      - 277 core-minutes against 120 minutes on two cores; 15 of 35 whole-circuit conversions repeated a condition
      - one command bench, conv, converts each whole-circuit condition once (three temperatures a corner, five at tt) and runs the model's block decks for the model's code; the benches slope, trim and match are gone; the model bench's block decks are lean; the longest project rows come first
      - the CI run's duration and CPU time, printed by .ci/run; rows conv_temps and conv_temps_tt
-     - R28STAND
+     - open: 35 min 36 s on 8 cores and 207.9 core-minutes against 30 minutes and 180 (README, CI's time); every row holds, SIGNOFF PASS for both configurations
    * - R29
      - A conversion bench that loops temperatures can hide a failed one
      - high
      - an invalid conversion at 85 C dropped its t_valid_us and t_valid passed on the other two; i_avg_ua at 85 C judged against the 27 C limit; runs shortened to done + 0.5 us lost the current after off
      - conv prints every conversion's figures under the same names and then exits non-zero unless each one completed with a valid code; i_avg_ua from the 27 C conversion alone; every run keeps its 3 us after done (the step bench's too)
      - rows conv_temps and conv_temps_tt (at least 3 and 5 conversions); rows t_valid, off_after_done and i_after_done judge every conversion's value
-     - R29STAND
+     - met: 3 valid conversions at ss_cold and ff_hot, 5 at tt; i_avg_ua 49.9 uA from 27 C alone; t_off_us and i_off_na from every conversion (1.000 to 1.0004 us, at most 57.6 nA)
    * - R30
      - The extracted DAC's alpha is not the schematic's
      - high

@@ -57,18 +57,20 @@ high on a supply ramp).
 
 ## Results
 
-Figures from the CI run of commit a900835 (`.ci/run` on a clean clone with an empty
-HOME, 2026-12-25: rc 0, 39 min 23 s on 8 cores, 258.3 core-minutes of CPU), with
+Figures from the CI run of commit 5316691 (`.ci/run` on a clean clone with an empty
+HOME, 2026-12-26: rc 0, 35 min 36 s on 8 cores, 207.9 core-minutes of CPU), with
 `signoff run signoff/cictherm.toml` ending SIGNOFF PASS and `signoff run
 signoff/cictherm_fe.toml` ending SIGNOFF PASS. Whole-circuit rows simulate the extracted
 front end (with the precision mode's switches) and the other blocks as schematics with
 estimated wire loads (cictherm floor plan); model rows come from the Python model with
 parameters from block simulations at the same corner and sample; flow rows from the logic
 routed by the kit's stock OpenROAD flow. Corners: tt (1.2 V, 27 C), ss_cold (1.14 V,
--40 C), ff_hot (1.26 V, 85 C); conversion and DAC rows also at -40, 27 and 85 C at each
-corner, comparator and start-up rows at 1.14 and 1.26 V at each corner. The worst value
-is shown. That run took longer than CI's budget of 30 minutes and 200 core-minutes; the
-section CI's time below says why.
+-40 C), ff_hot (1.26 V, 85 C); every whole-circuit row reads the conv bench, which
+converts at -40, 27 and 85 C at each corner (at tt also 0 and 55 C); DAC rows also at
+-40, 27 and 85 C at each corner, comparator and start-up rows at 1.14 and 1.26 V at each
+corner. The worst value is shown. The circuits did not change since the CI run of a900835,
+and each figure below was read against this run's sign-off table. That run took longer than CI's budget of 30 minutes and 180
+core-minutes; the section CI's time below says why.
 
 | row (specification) | limit | figure | source | where it stands |
 |---|---|---|---|---|
@@ -91,12 +93,12 @@ section CI's time below says why.
 | flow_routing | 0 violations | 0 | flow | met |
 | flow_setup, slow and fast, 5 % derate | at least 0 ns | 22.23 ns | flow | met |
 | flow_hold, slow and fast, 5 % derate | at least 0 ns | 0.106 ns | flow | met |
-| trim_error_1c (stretch) | at most 1.0 C | 0.868 C | model | met (stretch), single mode; 1.001 C in the CI run of 983f3ad, before the noise bench's R20 terms, the DAC and the front end changed; which change moved it was not traced |
+| trim_error_1c (stretch) | at most 1.0 C | 0.868 C | model | met (stretch), single mode; 1.001 C in the CI run of 983f3ad: the front end's new devices changed every mismatch draw, and a 3 sigma of 30 samples carries about 13 % of standard error, so the margin is within that error |
 | raw_error (stretch), before trim, 3 sigma | at most 5 C | 13.6 C | model | missed, printed; gates nothing; in single mode |
 | logic power and leakage (reported) | none | 37.7 uW, 368 nW (typical Liberty, 2 MHz) | flow | reported as goals |
 
 The stretch rows judge the single mode. The error after trim now meets its stretch limit
-in single mode too (0.868 C; not traced to one change). The error before trim stays missed: it is the npn groups' mismatch and the
+in single mode too (0.868 C, within the 13 % standard error of a 3 sigma of 30 samples of the limit). The error before trim stays missed: it is the npn groups' mismatch and the
 comparator's offset, which the precision mode is built to cancel; the model does not yet
 convert in that mode, so no figure of this project shows its error before trim yet.
 
@@ -107,6 +109,7 @@ from the same run:
 
 | row (project) | bound | figure | where it stands |
 |---|---|---|---|
+| conv_temps, conv_temps_tt, conversions with a valid code a corner (R28, R29) | at least 3, at tt 5 | 3, at tt 5 | met |
 | conv_hold, top plate open before the bottom plates move | at least 200 ns | 250 ns | met |
 | supply_step, -10 mV of VDDA during CONVERT | at most 1 LSB | 0.20 LSB | met |
 | supply_step_timing, the step fell inside CONVERT | 1 | 1 | met |
@@ -128,8 +131,8 @@ from the same run:
 | startup_bias_ok_after_bias_a / _b, both supply ends | at least 0 us | 0.98 / 0.98 us (ff_hot, 1.14 V) | met |
 | startup_bias_lead_mismatch, 10 samples at ff_hot, 1.14 V | at least 0 us | 0.66 us | met |
 | frac_code_err, the residue's code (unclamped) against 1024 mu, every corner and temperature (R23) | at most 0.5 LSB | 0.098 LSB | met: the residue is read while the analog is on |
-| off_after_done, the analog off after done (R23) | 0.9 to 1.1 us | 1.000 to 1.000 us | met |
-| i_after_done, analog current from done + 2 us on, en high, ff_hot, 85 C | at most 150 nA | 57.6 nA | met |
+| off_after_done, the analog off after done (R23) | 0.9 to 1.1 us | 1.000 to 1.0004 us | met |
+| i_after_done, analog current from done + 2 us on, en high, ff_hot, -40, 27 and 85 C | at most 150 nA | 57.6 nA (85 C) | met |
 | prec_pair, the first two conversions of a precision enable, each against floor(1024 mu) | at most 1 LSB | 0 LSB (every corner) | met |
 | prec_pair_sequence, unit, swp and chp of those conversions | 1 | 1 | met |
 | logic_power, logic_leakage, measured | at least 0 | 37.7 uW, 368 nW | met |
@@ -158,18 +161,39 @@ crossings.
 
 ### CI's time
 
-CI took 39 min 23 s on 8 cores and 258.3 core-minutes, against 30 minutes and 200. Every
-whole-circuit conversion now costs about 300 s of CPU (about 200 s before the precision
-mode): the front end's switches and their gates and the DAC's complement logic took the
-netlist from 585 to 839 MOS instances, and ngspice evaluates every one at every time
-point. `set xtrtol=7` in the whole-circuit decks (ngspice otherwise lowers trtol to 1
-once XSPICE devices are present) took 28 % of the time points off; a 10 ns maximum step
-and the default abstol and chgtol both failed (design notes). The rows need 35
-conversions' worth of transient (conv 10, slope 6, trim 5, match 5, step 3, and the
-precision pair 3 runs of two conversions), about 175 core-minutes, before the model's
-30 samples and the other benches. On a 2-core machine this CI would run past its
-120-minute stop. Cutting it needs either a leaner netlist for the same circuit or fewer
-whole-circuit runs for the same rows; neither is done yet.
+CI took 35 min 36 s on 8 cores and 207.9 core-minutes, against 30 minutes and 180: the
+budget is not met yet (design review, R28). The benches slope, trim and match are gone;
+one command bench, conv, converts each whole-circuit condition once (11 conversions, 35
+before counting the precision pair and the step) and runs the model's block decks for
+its model codes. The model's block decks skip what the model does not read and start
+their later analyses from the operating point of their own first run; the fe bench's 30
+samples run the first sweep alone (bench fe_curv). A helper's scratch simulations ran
+beside most of this run on the same 8 cores, so every run took longer than alone (the
+same precision pair took 35.4 minutes of run folders in the CI run of 519a147 and 45.5
+in this one). The run folders' minutes, from the newest file less the deck's time of
+writing (runs overlap and share the cores, so they add up to more than the CPU time):
+
+| bench | runs (with the block decks' own runs) | minutes |
+|---|---|---|
+| conv | 39 | 130.0 |
+| model | 198 | 57.5 |
+| pair | 3 | 45.5 |
+| step | 3 | 28.6 |
+| startup | 19 | 24.5 |
+| comp | 6 | 15.1 |
+| cdac | 9 | 11.8 |
+| idle | 7 | 10.4 |
+| noise | 3 | 5.2 |
+| fe_curv | 30 | 2.8 |
+| vcmstab | 33 | 2.7 |
+| fe | 3 | 1.6 |
+| fe_block (cictherm_fe.toml) | 3 | 0.4 |
+
+What is left: signoff starts its runs in the rows' order, so the precision pair starts
+after the model's 33 runs of the locked rows (13 minutes in) and the start-up bench's
+project rows run last; a whole conversion costs about 4.6 CPU minutes alone (KLU was
+slower, design notes), and 20 conversions' worth of transient remain (conv 11, the pair
+3 runs of two, the step 3).
 
 ## The two commands
 

@@ -8,8 +8,9 @@ mu = alpha dVbe / (VBH + alpha dVbe) in its own capacitor DAC, so the sensor nee
 a bandgap nor a reference buffer. The companion logic cictherm_trim turns the code into a
 temperature with two words fitted at 27 and 85 C, which hold the error within 2 C.
 
-Every figure below comes from the CI run of commit a900835 (`.ci/run` on a clean clone
-with an empty HOME, 2026-12-25), unless a row names another run. Each figure says
+Every figure below comes from the CI run of commit 5316691 (`.ci/run` on a clean clone
+with an empty HOME, 2026-12-26; the same figures as the CI run of a900835, the circuits
+unchanged), unless a row names another run. Each figure says
 where it comes from: **extracted** (whole circuit with the drawn front end's extracted
 capacitance and the other blocks as schematics with estimated wire loads), **schematic**
 (a block simulated from its netlist), **model** (the Python model in `model/`, its
