@@ -163,8 +163,8 @@ crossings.
 
 CI took 35 min 36 s on 8 cores and 207.9 core-minutes, against 30 minutes and 180: the
 budget is not met yet (design review, R28). The benches slope, trim and match are gone;
-one command bench, conv, converts each whole-circuit condition once (11 conversions, 35
-before counting the precision pair and the step) and runs the model's block decks for
+one command bench, conv, converts each whole-circuit condition once (11 conversions at the
+three corners, where conv, slope, trim and match made 26) and runs the model's block decks for
 its model codes. The model's block decks skip what the model does not read and start
 their later analyses from the operating point of their own first run; the fe bench's 30
 samples run the first sweep alone (bench fe_curv). A helper's scratch simulations ran
