@@ -229,8 +229,8 @@ are in the README. The second review's cases are described below the table.
      - high
      - ff_hot: 0.2494 C rms against 0.25; about 1 pF more on the top plate lowers the signal a degree by about 5 %
      - the plan's first choice: an RC filter on vbp toward the front end, with bias_ok's replica and delay source reading the filtered line
-     - row repeatability at every corner; the noise bench prints the largest devices of the frozen and decision terms; rows startup_bias_ok_after_bias_a, _b and startup_bias_lead_mismatch for bias_ok's lead
-     - open: 0.2494 C rms at ff_hot (0.2260 at tt, 0.1971 at ss_cold); the 0.225 C goal is not reached in the product. Scratch trials of the noise deck (not in the product; design notes) with RC-filtered bias outputs and a larger P1 read 0.2188 C at ff_hot, 0.198 at tt and 0.173 at ss_cold; their start-up, lead, power-down and whole-conversion rows were not run, so nothing landed
+     - row repeatability at every corner; rows startup_bias_ok_after_bias_a, _b and startup_bias_lead_mismatch for bias_ok's lead once the filter is in; a print of the largest devices of the frozen and decision terms is not built yet
+     - open: 0.2494 C rms at ff_hot (0.2260 at tt, 0.1971 at ss_cold); the 0.225 C goal is not reached in the product. scratch trials of the noise deck with RC filters on the bias block's outputs (not in the product; design notes) read down to 0.2188 C at ff_hot, 0.198 at tt and 0.173 at ss_cold; their start-up, lead, power-down and whole-conversion rows were not run, so nothing landed
    * - R28
      - CI could not finish on a two-core machine
      - high

@@ -167,7 +167,7 @@ one command bench, conv, converts each whole-circuit condition once (11 conversi
 three corners, where conv, slope, trim and match made 26) and runs the model's block decks for
 its model codes. The model's block decks skip what the model does not read and start
 their later analyses from the operating point of their own first run; the fe bench's 30
-samples run the first sweep alone (bench fe_curv). A helper's scratch simulations ran
+samples run the first sweep alone (bench fe_curv). Scratch simulations outside CI ran
 beside most of this run on the same 8 cores, so every run took longer than alone (the
 same precision pair took 35.4 minutes of run folders in the CI run of 519a147 and 45.5
 in this one). The run folders' minutes, from the newest file less the deck's time of

@@ -524,12 +524,11 @@ Runs: `make logic-run`, `make reset-run`, `make flow-run`, scratch d_cosim decks
 
 - **The goal of 0.225 C rms at every corner is not reached in the product yet.** The CI run
   of 5316691 reads 0.2494 C at ff_hot (0.2260 at tt, 0.1971 at ss_cold). Scratch copies
-  of the noise deck (outside the project's benches, on a copy of the cells) tried the
-  plan's filter: the bias block's outputs through rppd resistors into cap_cmim filter
-  capacitors, with power-down clamps on the filtered lines, bias_ok's replica and delay
-  source on the filtered vbp, and P1 (with P2 and PN scaled) at 8u/8u, since the eight
-  8I units copy P1's flicker coherently (8.4 of the 29 uV that the hold froze at ff_hot
-  with a 4u/4u P1). The best trial read 0.2188 C at ff_hot, 0.1980 at tt and 0.1729 at
-  ss_cold. Its start-up rows with mismatch, the power-down current, the front end's rows
-  and the whole conversions were not run, so it did not land; several trials stopped
-  with 'no preamp pole found' or a negative estimate from a failed operating point.
+  of the noise deck (outside the project's benches, on edited copies of the cells) tried
+  the plan's filter: the bias block's outputs through rppd resistors into cap_cmim filter
+  capacitors, bias_ok's replica and delay source on the filtered vbp, and in some trials
+  a larger P1. The lowest estimates, from one trial variant, were 0.2188 C at ff_hot,
+  0.1980 at tt and 0.1729 at ss_cold; the variant's netlist was not kept in the project,
+  and its start-up rows with mismatch, the power-down current, the front end's rows and
+  the whole conversions were not run, so nothing landed. Several trials stopped with 'no
+  preamp pole found' or a negative estimate after a failed operating point.
