@@ -163,6 +163,9 @@ echo "vds_min_kt = $&vds_min_kt"
 let sink_margin_kt = $mk_s
 echo "sink_margin_kt = $&sink_margin_kt"
 
+* every transient at steps of at most 5 ns (ngspice's default is the print step, 0.5 or
+* 1 ns): at tt, both supply ends, the figures within 0.3 ns and 0.03 uV at a third of the
+* CPU; only the offset search's last 8 uV step turned (an offset within +-8 uV either way)
 * ================= offset: bisection on top - vh, hold closed =================
 * Decisions with the product's bit timing from t = 0 (prst 10..260 ns, strb 750..1000 ns),
 * ten halvings from 4.096 mV: the input at which cmp flips, to 8 uV, within +-8.2 mV.
@@ -174,7 +177,7 @@ set x_s = 0
 set dx_s = 4.096m
 foreach k 1 2 3 4 5 6 7 8 9 10
   alter Vd dc = $x_s
-  tran 1n 0.995u
+  tran 1n 0.995u 0 5n
   let dk = -999
   meas tran dk find v(cmp) at=0.99u
   let nf = nfail
@@ -210,7 +213,7 @@ alter Venx dc = 0
 alter Vsmx dc = 0
 alter Vactx dc = 0
 alter @Vstp[pwl] = [ 0 0 8.1u 0 8.1002u 10m ]
-tran 1n 8.2u
+tran 1n 8.2u 0 5n
 let pd1 = -999
 let pd2 = -999
 let tp1 = -999
@@ -249,7 +252,7 @@ let s3 = (50m - ped)/ratio
 let s4 = (-60u - ped)/ratio
 let s5 = (0 - ped)/ratio
 alter @Vstp[pwl] = [ 0 0 8.25u 0 8.2502u $&s1 9.25u $&s1 9.2502u $&s2 10.25u $&s2 10.2502u $&s3 11.25u $&s3 11.2502u $&s4 12.25u $&s4 12.2502u $&s5 ]
-tran 0.5n 14.5u
+tran 0.5n 14.5u 0 5n
 let vin = v(top) - v(xc.vh)
 let dout = v(xc.xr) - v(xc.xt)
 * inputs just before each strobe

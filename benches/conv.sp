@@ -25,10 +25,11 @@ set xtrtol=7
 save v(en) v(done) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(Vdda) v(VDDA) v(xdut.smp) v(xdut.smpt) v(xdut.act) v(xdut.bias_ok) v(xdut.xana.top) v(xdut.xana.vcm) v(xdut.xana.vbh) v(xdut.xana.vbl) v(xdut.xana.xcmp.vh) i(v.xdut.xana.vfe) v(xdut.off)
 * stop 3 us after done: the final residue is read 0.4 us after it, the analog turns off
 * 1 us after it, and the current after off is averaged from 2 to 3 us after it
-* tmax 5 ns, with the tighter abstol and chgtol above (without them the step bench's run
-* stopped at a clock edge at ff_hot at 2 ns)
+* tmax 20 ns, with the tighter abstol and chgtol above: 12 % less CPU than 5 ns, and at
+* tt, 27 C the same code, t_valid and i_avg, the residue 0.009 LSB lower (10 ns moved it
+* 0.053 LSB)
 stop when v(done) > 0.5
-tran 5n 35u 0 5n uic
+tran 5n 35u 0 20n uic
 let t_done = time[length(time)-1]
 if t_done < 34.9u
   let t_end = t_done + 3u

@@ -1,7 +1,7 @@
 cictherm pair: the first two conversions of a precision enable, analog as transistors
 * conversion 0: unit 0 on the I side, groups as in single mode, DAC plain;
 * conversion 1: unit 1, npn groups swapped, DAC complemented and the decision inverted
-* all-zero start (uic) and the conversion deck's tolerances; en rises at 1 us, prec high
+* all-zero start (uic) and the conversion deck's tolerances and tmax; en rises at 1 us, prec high
 .options abstol=1e-13 chgtol=1e-16
 .include circuits/cictherm.spice
 .include circuits/cictherm_ana.spice
@@ -23,7 +23,7 @@ save v(en) v(xdut.smp) v(xdut.smpt) v(xdut.b9) v(xdut.b8) v(xdut.b7) v(xdut.b6) 
 * first TRACK, then two conversions of 28 cycles each (8 TRACK, 20 CONVERT): stop just
 * after the third TRACK starts (tran runs past that end: resume stops at its tstop)
 stop when v(xdut.smp) > 0.5
-tran 5n 45u 0 5n uic
+tran 5n 45u 0 20n uic
 let t_trk = time[length(time)-1]
 if t_trk < 16u
   let t_end = t_trk + 28.3u

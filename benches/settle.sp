@@ -7,11 +7,13 @@ XCt1 nt1 0 cap_cmim w=10u l=10u mm_ok=0
 Vt2 nt2 0 DC 0 AC 1
 XCt2 nt2 0 cap_cmim w=2u l=50u mm_ok=0
 
-* track 0.2..1.2 us, hold, MSB set at 1.5 us (the largest step)
-Vact act 0 PWL(0 0 0.2u 0 0.2002u {vdd})
-Vsmpt smpt 0 PWL(0 0 0.2u 0 0.2002u {vdd} 1.2u {vdd} 1.2002u 0)
-Vsmp smp 0 PWL(0 0 0.2u 0 0.2002u {vdd} 1.45u {vdd} 1.4502u 0)
-Vb9 b9 0 PWL(0 0 1.5u 0 1.5002u {vdd})
+* tracking from the operating point, hold at 50 ns, MSB set at 0.35 us (the largest step):
+* half the transient of a 1 us track from power-down, tau within 0.03 % of it (tt,
+* ss_cold, ff_hot)
+Vact act 0 {vdd}
+Vsmpt smpt 0 PWL(0 {vdd} 50n {vdd} 50.2n 0)
+Vsmp smp 0 PWL(0 {vdd} 0.3u {vdd} 0.3002u 0)
+Vb9 b9 0 PWL(0 0 0.35u 0 0.3502u {vdd})
 Vlo blo 0 0
 
 Xdut VDDA 0 smpt smp act 0 b9 blo blo blo blo blo blo blo blo blo vbh vbl vcm top cictherm_cdac
@@ -20,7 +22,7 @@ Xdut VDDA 0 smpt smp act 0 b9 blo blo blo blo blo blo blo blo blo vbh vbl vcm to
 set num_threads=1
 let nfail = 0
 save v(top)
-tran 0.5n 2.3u 0 5n
+tran 0.5n 1.15u 0 5n
 * the test units as the kit's model sets them at this corner and temperature, read from
 * the transient's instances (an ac analysis read the same to the last digit, at the cost
 * of a second operating point: 4 to 5 s)
@@ -38,10 +40,10 @@ let vho = -9
 let vf = -9
 let va = -9
 let vb = -9
-meas tran vho find v(top) at=1.49u
-meas tran vf find v(top) at=2.29u
-meas tran va find v(top) at=1.7u
-meas tran vb find v(top) at=1.9u
+meas tran vho find v(top) at=0.34u
+meas tran vf find v(top) at=1.14u
+meas tran va find v(top) at=0.55u
+meas tran vb find v(top) at=0.75u
 if (vho eq -9) or (vf eq -9) or (va eq -9) or (vb eq -9)
   let nfail = nfail + 1
 end

@@ -9,7 +9,7 @@ that judge the figures are in the configurations.
 
 | bench | what it runs | main figures |
 |---|---|---|
-| conv | every single-mode conversion of the corner (prec low): -40, 27 and 85 C, at tt also 0 and 55 C, each in its own folder and ngspice run, three at once (`benches/convrun.py conv`). Each: the supply at its value from t = 0, the circuit from the all-zero state (uic), en at 1 us, 2 MHz clock, stopped 3 us after done, read with `meas/conv.py`. The same command runs the model's block decks at 27 C (tt: also -40 and 85 C) for the model's code | for each conversion under the same names: t_valid_us (only for a valid code, within 1 LSB of floor(1024 mu), R17), bias_lead_us, hold_ns, vcm_err_uv, code, mu_1024, frac_code, frac_raw_err_lsb (the residue's code, unclamped, against 1024 mu, R23), t_off_us (off after done), i_off_na (VDDA current from done + 2 to 3 us); then temps_converted, i_avg_ua (27 C alone), codes_per_c (fractional codes at -40 and 85 C), trim_error_c (tt, the five points trimmed at 27 and 85 C), code_diff_27 and code_diff_ends (tt, the worse of -40 and 85 C) against the model's noiseless code. It exits non-zero unless every conversion completes with a valid code, after printing every conversion's figures (R29) |
+| conv | every single-mode conversion of the corner (prec low): -40, 27 and 85 C, at tt also 0 and 55 C, each in its own folder and ngspice run, three at once (`benches/convrun.py conv`). Each: the supply at its value from t = 0, the circuit from the all-zero state (uic), en at 1 us, 2 MHz clock, steps of at most 20 ns, stopped 3 us after done, read with `meas/conv.py`. The same command runs the model's block decks at 27 C (tt: also -40 and 85 C) for the model's code | for each conversion under the same names: t_valid_us (only for a valid code, within 1 LSB of floor(1024 mu), R17), bias_lead_us, hold_ns, vcm_err_uv, code, mu_1024, frac_code, frac_raw_err_lsb (the residue's code, unclamped, against 1024 mu, R23), t_off_us (off after done), i_off_na (VDDA current from done + 2 to 3 us); then temps_converted, i_avg_ua (27 C alone), codes_per_c (fractional codes at -40 and 85 C), trim_error_c (tt, the five points trimmed at 27 and 85 C), code_diff_27 and code_diff_ends (tt, the worse of -40 and 85 C) against the model's noiseless code. It exits non-zero unless every conversion completes with a valid code, after printing every conversion's figures (R29) |
 | pair | the first two conversions of a precision enable (prec high): unit 0 with the groups as in single mode, then unit 1 with the groups swapped and the DAC complemented; stops as the third TRACK starts. `benches/prec_post.py 2` reads each code from its ten decisions (cmp before each registering edge, inverted under chp), checks it against the trial bus, and takes mu from that conversion's own VBH and VBL at its hold (`meas/prec.py`) | pair_err_lsb (the worse of code minus floor(1024 mu)), code_j, mu_1024_j, unit_j, swp_j, chp_j, seq_ok |
 | step | one conversion with VDDA stepped by -10 mV 10 us after en, during CONVERT | step_err_lsb, step_in_convert |
 | idle | en held low, the clock running, from the all-zero state; current averaged over the last 10 us of 20 us | i_pd_na, and the largest top, vcm and bias_ok levels |
@@ -48,7 +48,7 @@ top plate) is `benches/comp_stand.inc`, and the cdac bench's stand-ins are
 
 | bench | what it runs | main figures |
 |---|---|---|
-| model | the model's block simulations at the run's corner and sample (`benches/blocks.py`): the fe_curv deck (VBH and VBL from -40 to 85 C), `benches/offset.sp` (eight single decisions from the operating point, bisecting top minus held vcm to 8 uV), the noise deck (the comparator's noise per decision, what the hold freezes, C_hold, the top plate's parasitic) and `benches/settle.sp` (cap_cmim's area and edge capacitance from two mismatch-free units, the settling time constant of the MSB step); then `model/` on the DAC netlist's units, with the kit's cap_cmim mismatch drawn from the sample's seed in sample runs | min_step_codes, dnl_lsb, trim_error_c (mean of 16 conversions a point, trimmed at 27 and 85 C), raw_error_c (against the nominal transfer), offset_uv, vn_uv, tau_ns, alpha; `model_err.csv` in its run folder |
+| model | the model's block simulations at the run's corner and sample (`benches/blocks.py`): the fe_curv deck (VBH and VBL from -40 to 85 C), `benches/offset.sp` (eight single decisions from the operating point, bisecting top minus held vcm to 8 uV), the noise deck (the comparator's noise per decision, what the hold freezes, C_hold, the top plate's parasitic) and `benches/settle.sp` (cap_cmim's area and edge capacitance from two mismatch-free units, the settling time constant of the MSB step, from an operating point that tracks); then `model/` on the DAC netlist's units, with the kit's cap_cmim mismatch drawn from the sample's seed in sample runs | min_step_codes, dnl_lsb, trim_error_c (mean of 16 conversions a point, trimmed at 27 and 85 C), raw_error_c (against the nominal transfer), offset_uv, vn_uv, tau_ns, alpha; `model_err.csv` in its run folder |
 
 The model's parameters, each with its unit and source block, are listed by
 `model.Params.table()`.

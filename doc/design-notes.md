@@ -519,6 +519,53 @@ Runs: `make logic-run`, `make reset-run`, `make flow-run`, scratch d_cosim decks
   33 model runs first), and the fe bench's 30 samples ran all six sweeps. Fixes: fe_curv,
   the nodesets above, and `make test` runs both configurations side by side.
 
+- **The CI run of 21bae70, repeated on a clean clone with no scratch runs beside it but a
+  helper's two or three ngspice runs, took 32 min 29 s and 199.5 core-minutes** (SIGNOFF
+  PASS for both configurations). A wrapper around ngspice, outside the project, logged each
+  run's CPU time in minutes: conv 61.6 (11 conversions and the block decks), model 27.7,
+  pair 27.6, startup 18.4, step 16.7, comp 9.0, cdac 8.7, idle 6.3, the faults 3.4, noise
+  2.6, fe_curv 1.8, vcmstab 1.5, fe 1.1; the rest, about 13, is the flow (6.6, of which
+  detailed routing 5.4), the builds, the tests, DRC, LVS and extraction.
+- **A conversion costs more CPU on a loaded machine.** The tt, 27 C conversion took 3.8 CPU
+  minutes alone; seven copies at once, beside three other ngspice runs, took 5.3 minutes
+  each, and the CI run's conversions 4.9 to 5.5. So the budget needs less simulated work;
+  the conv bench keeps its three conversions at once.
+- **tmax 20 ns in the whole-circuit runs** (conv, step and pair; idle from 10 ns). At tt,
+  27 C a conversion had 12270, 10245 and 9325 time points at 5, 10 and 20 ns, and 5 % and
+  12 % less CPU at 10 and 20 ns; the code, t_valid and i_avg stayed, and the residue read
+  0.402, 0.349 and 0.394 LSB, so the step alone moves it by about 0.05 LSB. All 20
+  conversions of conv, step and pair at the three corners completed at 20 ns (`signoff sim
+  signoff/cictherm.toml conv step pair --corner tt,ss_cold,ff_hot --samples 0`); against
+  the CI run of 21bae70, frac_code_err's worst went from 0.098 to 0.135 LSB (ff_hot),
+  supply_step at ff_hot from 0.196 to 0.233 LSB, and the first pair code at ff_hot (1024 mu
+  472.9) from 472 to 473, which prec_pair's 1 LSB allows. The idle run at ff_hot read
+  54.140 nA against 54.141 with 27 % fewer iterations. Clock edges of 2 ns instead of 200 ps
+  cut the time points by 2 % only and were not kept.
+- **The settling deck's operating point decided its tau.** From power-down the top plate
+  and the gates' stacks float: the operating point took source stepping (1649 of 4139
+  Newton iterations at tt), and letting ngspice skip gmin stepping moved tau from 74.46 to
+  79.67 ns at ff_hot and from 90.97 to 93.33 ns at ss_cold. Fix: the deck tracks from its
+  operating point, holds at 50 ns and sets the MSB at 0.35 us (1.15 us of transient for
+  2.3): tau within 0.03 % of the old deck's at tt, ss_cold, ff_hot and tt sample 13, and
+  13 CPU seconds for 18 at tt, 42 for 62 at ss_cold. At ss_cold Sparse 1.3's fill-in is
+  40608 entries (3314 at tt) and factoring takes 27 of the 40 s; KLU took 10.6 s there but
+  18 s at tt, and is not used.
+- **The comp bench's transients ran at ngspice's default step**, the print step of 0.5 or
+  1 ns, about 1.5 CPU minutes a run. At most 5 ns: at tt, both supply ends, 27 and 31 s
+  against the CI run's 90 and 87; rows comp_gain, comp_vds and comp_decision the same at
+  ss_cold and ff_hot, comp_ref_step within 0.002 uV; the offset search's last 8 uV step
+  turned at tt, 1.26 V (+8 to -8 uV: the preamp and latch offset is within one step).
+- **The flow's detailed routing takes 5.4 CPU minutes**: 562 violations after its first
+  iteration at 55 % and at 40 % utilisation alike, so pin access, not congestion; left as it
+  is.
+- **Two conditions ran twice**: the idle run at ff_hot, 85 C (rows i_pd and pd_leakage), and
+  the start-up runs at ss_cold, 1.14 V and ff_hot, 1.26 V (the corners' own runs and rows
+  _a and _b at both supply ends). pd_leakage now judges tt and ss_cold at both ends and
+  pd_leakage_ff_cold ff_hot at -40 C, where i_pd judges 85 C; the start-up rows judge each
+  corner's own supply, and _lo (1.14 V at tt and ff_hot) and _hi (1.26 V at tt and
+  ss_cold) the other ends: 7 start-up runs at the corners for 9, and 6 idle runs for 7.
+- **Row order**: the start-up rows follow the pair and the step, and the rows of 30 runs
+  of a few seconds each come last, so that the cores stay full to the end.
 
 ## Repeatability margin (R27), 2026-12-26
 
