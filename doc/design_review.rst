@@ -103,7 +103,7 @@ are in the README. The second review's cases are described below the table.
      - medium
      - 46 ns at ss, 1.26 V, -40 C
      - clamped start-up injector, a faster core (P1 at 2 uA), 0.6 pF delay
-     - startup rows at both supply ends; row startup_bias_lead_mismatch (10 samples at ff_hot, 1.14 V, the worst place now)
+     - rows startup_bias_ok_after_bias_a and _b at each corner's own supply, with _lo (1.14 V) and _hi (1.26 V) at the other ends; row startup_bias_lead_mismatch (10 samples at ff_hot, 1.14 V, the worst place now)
      - met: the lead at ss, 1.26 V, -40 C is now about 2 us
    * - R13
      - m copies in matched places misstate the mismatch runs
@@ -152,7 +152,7 @@ are in the README. The second review's cases are described below the table.
      - medium
      - idle at tt, 0 C: 'timestep too small', no figure
      - the idle bench starts from the all-zero state
-     - row pd_leakage at every corner and both temperature ends; locked i_pd at ff_hot
+     - rows pd_leakage (tt and ss_cold, -40 and 85 C) and pd_leakage_ff_cold (ff_hot, -40 C); locked i_pd at ff_hot, 85 C
      - met
    * - case 1
      - A 1 mV supply change moved the result by about 6 C
