@@ -217,6 +217,12 @@ alter Cfl = $&cfl
 
 * ---- 1: preamp output noise, input-referred through the gain at the strobe ----
 noise v(xc.xr,xc.xt) Vd dec 20 1k 1g 1
+* the bench's own run keeps each term's integrated device noise for noise_post.py, which
+* prints the largest devices; a model run skips it
+if not $?model_only
+set filetype=ascii
+write noise_preamp.raw
+end
 * shares: pair (xp1, xp2), tail (xpt0..9), PTAT sinks (xn*), rppd loads (R8: they must make
 * noise), reset switch (xsp). Per-device total vectors carry a trailing blank in their
 * names, so the components are summed.
@@ -280,6 +286,9 @@ set preamp_s = "$&preamp_uv"
 * the quasi-static model's induced gate noise of the pair, into the top plate and the
 * hold capacitor, grows as f^2 without the channel following) ----
 noise v(hq) Vd dec 20 1 $fmax_s 1
+if not $?model_only
+write noise_frozen.raw
+end
 let tot2 = onoise_total^2
 let hold2 = 0
 foreach d xsh xsd
@@ -308,6 +317,9 @@ set frozen_s = "$&frozen_uv"
 
 * ---- 3: the front end at the decision through the preamp's pole, 10 kHz .. 10 GHz ----
 noise v(decf) Vd dec 20 10k 10g 1
+if not $?model_only
+write noise_dec.raw
+end
 let fe_dec_uv = 1e6*onoise_total
 echo "fe_dec_uv = $&fe_dec_uv"
 set fe_s = "$&fe_dec_uv"
