@@ -6,14 +6,15 @@
 XENP enb en VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XENN enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* ---- core PMOS mirror, 2:1, on the core's own line vbc (vbp is its filtered copy)
-* P1 carries 2 uA at the unit's W/L. 8u/8u, four times the unit's area: at 4u/4u its 1/f
-* noise was the largest bias term that the hold freezes (8.4 uV of 29 at ff_hot), which
-* no filter above 1 Hz removes; 4.0 uV at 8u/8u
-XP1 vbc vbc VDDA VDDA sg13_lv_pmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* P2: P1's width at twice its length, 1 uA (W = 1u or 2u devices carry 4 to 17 % more
-* per um, varying with corner); scaled with P1, its 1/f noise halves too
-XP2 gc vbc VDDA VDDA sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* ---- core PMOS mirror, 2:1
+* P1 is the PMOS unit itself at 2 uA: its gm is vbp's only conductance. With the whole
+* analog part on vbp the core closed in on its current with ~0.6 us at ff_hot while P1
+* carried 1 uA (bias_ok's lead then spread with sigma 0.32 us over mismatch); at 2 uA
+* vbp's pole is 1.8x faster.
+XP1 vbp vbp VDDA VDDA sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* P2: the unit's width at twice its length, 1 uA (W = 1u or 2u devices carry 4 to 17 %
+* more per um, varying with corner)
+XP2 gc vbp VDDA VDDA sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---- core NMOS pair, density 8:1, I2 = dVgs / RC
 * one device each of the whole width (4 and 64 fingers of 2u/4u: one mismatch draw for
@@ -22,8 +23,8 @@ XP2 gc vbc VDDA VDDA sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps
 * density the current ran as T^1.3). M2 carries 2 uA at an eighth of M1's density.
 XM1 ng ng VSS VSS sg13_lv_nmos w=8u l=4u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 XM2 m2d ng ns VSS sg13_lv_nmos w=128u l=4u ng=64 ad=24.32p as=24.92p pd=152.32u ps=156.92u
-* 2 uA at tt, 27 C (front end 17.97 uA, 9 units); 69.3u with P1 at 8u/8u (68u at 4u/4u)
-XRC ns VSS VSS rppd w=0.5u l=69.3u b=0
+* 2 uA at tt, 27 C (front end 17.97 uA, 9 units)
+XRC ns VSS VSS rppd w=0.5u l=68u b=0
 * cascode of M2: MC1 (two units, diode) lifts gc one Vgs above ng and MC drops it again,
 * so M2's drain follows ng, not VDDA (uncascoded, the current moved 30 %/V; now 0.7 %
 * from 1.14 to 1.26 V)
@@ -33,56 +34,20 @@ XMC1B mc1 gc ng VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 XMC mcd gc m2d VSS sg13_lv_nmos w=4u l=4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 * M2's drain switch: a short off NMOS cuts the wide long M2's leakage in power-down
 * (tens of nA at ff, 85 C); on, it drops a few mV
-XSWM2 vbc en mcd VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSWM2 vbp en mcd VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ---- vbn leg
-* PN: P1's W at 16.4u: its Vsd exceeds P1's by 0.28 V, worth 2 %
-XPN vbnc vbc VDDA VDDA sg13_lv_pmos w=8u l=16.4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* two NMOS units in series (half the unit's W/L at half its current): vbnc is the
+* PN: the core's PMOS, 8.2u long: its Vsd exceeds P1's by 0.28 V, worth 2 %
+XPN vbn vbp VDDA VDDA sg13_lv_pmos w=4u l=8.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* two NMOS units in series (half the unit's W/L at half its current): vbn is the
 * unit's gate voltage for 2 uA
-XNN1 vbnc vbnc nn1 VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XNN2 nn1 vbnc VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XNN1 vbn vbn nn1 VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XNN2 nn1 vbn VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* ---- output filters (R27): vbp and vbn reach the other blocks through RC low-passes
-* vbp: 17 kohm (rppd, 65 squares) into 22.5 pF to VDDA and the line's ~4.5 pF of gates,
-* tau ~0.46 us. What the top plate then gets of the bias's noise is about kT/C of the
-* line (noise bench at ff_hot, scratch copies): 22.5 pF 0.2188 C (tau 0.93 us 0.2183),
-* 15 pF 0.2207 C
-XRFP vbr vbp VSS rppd w=0.5u l=33u b=0
-* the filter's switch, open until the delay's end (dlyb low) so that the core starts on
-* its own small line; PMOS 2u/0.13u, a few kohm at Vsg 0.6 V, in series with the 17 kohm
-XRFS vbr dlyb vbc VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* six 50 um squares of MIM, 3.75 pF each at the typical corner
-XCFP1 vbp VDDA cap_cmim w=50u l=50u
-XCFP2 vbp VDDA cap_cmim w=50u l=50u
-XCFP3 vbp VDDA cap_cmim w=50u l=50u
-XCFP4 vbp VDDA cap_cmim w=50u l=50u
-XCFP5 vbp VDDA cap_cmim w=50u l=50u
-XCFP6 vbp VDDA cap_cmim w=50u l=50u
-* vbn: 51 kohm into 2.7 pF to VSS; PN's and the NN pair's noise (5.6 uV frozen at
-* ff_hot) fell to below 1 uV
-XRFN vbnc vbn VSS rppd w=0.5u l=100u b=0
-XCFN1 vbn VSS cap_cmim w=30u l=30u
-XCFN2 vbn VSS cap_cmim w=30u l=30u
-* precharge of vbp: the core alone could charge the 27 pF only with M2's 2 uA (0.55 V
-* in ~7 us; its slow start-up loop made it 15 us at tt). Until the delay's end (dlyb
-* high), PF (eight PMOS units) is closed as a diode and takes from KN eight times the vbn
-* unit's current, so vbp sits at the unit's own gate voltage for the current that the
-* core has reached; then both switches open and vbp keeps that level through the filter
-XPF pfd vbp VDDA VDDA sg13_lv_pmos w=32u l=4u ng=8 ad=5.44p as=6.12p pd=37.44u ps=42.12u
-* diode switch: 2u so that the slew's 16 uA drops ~10 mV
-XPFD pfd dlyb vbp VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XPFS pfd dlyb kn VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* eight vbn units as one device
-XKN kn vbnc VSS VSS sg13_lv_nmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=22.64u
-
-* ---- power-down clamps: vbc and vbp to VDDA, ng, vbnc and vbn to VSS (each filtered
-* line at once, not through its resistor)
-XPDP vbc en VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XPDF vbp en VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* ---- power-down clamps: vbp to VDDA, ng and vbn to VSS
+XPDP vbp en VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPDG ng enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XPDN vbnc enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XPDNF vbn enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPDN vbn enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ---- start-up (the zero state has vbp = VDDA, ng = vbn = VSS)
 * weak pull-up of su, 63 to 91 nA over corners and supplies, on while en is high
@@ -90,23 +55,22 @@ XSU1 su1 enb VDDA VDDA sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.
 XSU2 su2 enb su1 VDDA sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XSU3 su3 enb su2 VDDA sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XSU4 su enb su3 VDDA sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* kill: an NMOS unit on vbnc pulls su to ~3 mV once the vbn leg is up
-XSUN su vbnc VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* kill: an NMOS unit on vbn pulls su to ~3 mV once the vbn leg is up
+XSUN su vbn VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSUC su enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * clamp: su at two Vgs, not VDDA, so the injector fades as ng nears its level and no
 * longer grows with VDDA (unclamped, en rising at 1.26 V, -40 C ran the front end to
 * 1.34 x at fs and 1.7 x at ss)
 XSUD1 su su sud VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XSUD2 sud sud VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* injector, vbc into ng: both mirrors start at once, from below. M1 sinks what it
+* injector, vbp into ng: both mirrors start at once, from below. M1 sinks what it
 * injects, so this current sets how far ng runs ahead of the heavily loaded vbp: with
 * the clamp, 4u wide reached 1.10 x at ss_cold, 1.26 V; 2u stays within 0.4 %.
 XINJ inj su ng VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * the injector's drain switch: alone, the 0.5u injector leaked 25 nA at ff, 85 C
-XSWI vbc en inj VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XSWI vbp en inj VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* ---- bias_ok: replica of the front end's 8I branch at a quarter unit (0.5 uA), on the
-* filtered vbp that the front end reads, so that it lags as the front end does
+* ---- bias_ok: replica of the front end's 8I branch at a quarter unit (0.5 uA)
 * PR: the unit's inversion level (same W, 4x L), so the same Vsd at saturation; 64 um^2
 XPR qb vbp VDDA VDDA sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * npn diode over RE1: qb = VBH + 75 to 120 mV, so at low VDDA the replica loses its
@@ -145,8 +109,7 @@ XHY2 okp vq hy VDDA sg13_lv_pmos w=0.5u l=32u ng=1 ad=0.17p as=0.17p pd=1.68u ps
 * ---- okp -> rising-edge delay -> bias_ok = en AND ok
 XI1P okb okp VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XI1N okb okp VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* delay: a quarter unit (0.5 uA at tt) on the filtered vbp charges CD, which discharges
-* at once
+* delay: a quarter unit (0.5 uA at tt) charges CD, which discharges at once
 XDP1 dpm vbp VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XDP2 dly okb dpm VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XDN dly okb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -166,18 +129,16 @@ XNRN2 bias_ok dlyb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd
 * blocks are in cictherm_ana
 * ng: M1, M2 and NT interleaved in one array, 200 um
 CWNG ng VSS 20f
-* vbc: P1, P2, PN, 60 um; vbp: PR, DP1 and the filter, 60 um, and 60 um to the edge
-CWBC vbc VSS 6f
-CWBP vbp VSS 12f
+* vbp: P1, P2, PN, PR, DP1, 120 um, and 60 um to the block's edge
+CWBP vbp VSS 18f
 * gc: MC1, MC, the NT and clamp cascodes, 80 um
 CWGC gc VSS 8f
 * qb, vq, okp: replica, mirror and comparison, 60, 40 and 60 um
 CWQB qb VSS 6f
 CWVQ vq VSS 4f
 CWOK okp VSS 6f
-* vbnc: PN leg and XSUN, 40 um; vbn: the filter, 40 um to the block's edge
-CWBC2 vbnc VSS 4f
-CWBN vbn VSS 4f
+* vbn: PN leg and XSUN, 40 um, and 40 um to the block's edge
+CWBN vbn VSS 8f
 * bias_ok: NOR to the block's edge, 40 um
 CWBO bias_ok VSS 4f
 

@@ -38,7 +38,7 @@ otherwise lowers trtol to 1 for the whole circuit.
 | startup | the five analog blocks as cictherm_ana joins them, with their wire loads, the logic's inputs low and the front end on a supply of its own; case A: VDDA ramps with en tied to it; case B: en rises on a settled supply; both transients in one run, so on one mismatch sample | t_bias_us (the worse case's time to the front end's current inside +-5 % of its final value), bias_lead_a_us, bias_lead_b_us, bias_lead_us (bias_ok rising minus that time), i_bias_ua, i_bias_pd_na |
 | comp | the real bias, vcm buffer and comparator: DC gain and margins with the top plate at +-25 mV, a 10-step offset search with the product's bit timing, the hold pedestal, decisions of +-60 uV after a large opposite overdrive, and a -10 mV VDDA step in the hold; rshunt of 1 Tohm makes every operating point converge directly | gain, gain_strobe (from the +-60 uV decisions, 490 ns after the reset, R21) and gain_strobe_pole, vds_min_kt, sink_margin_kt, dec_ok, vref_step_uv, offset_uv, t_cmp_ns, currents |
 | vcmstab | the vcm loop broken at its feedback gate (Tian double injection at the 0 V probe Vfb), AC 1 kHz to 1 GHz, with the real bias and comparator; loads: tracking (stand-in top plate of kit units behind the top switch, and the hold capacitor) and idle (its own capacitor) | phase_margin_deg (the worse load), pm and ugf of each load |
-| noise | .noise of the preamp with the top switch and arrays as kit units, referred by its gain at the strobe (R20); what the hold freezes: top minus (C_B/C_T) vbh against the held vcm, so VBH's noise on the B array counts (R20); the front end's noise at the decision from a second bias and front end with those loads, through the preamp's pole (R20); the StrongARM's estimate referred by the gain at the strobe; both front ends with their switches in the single-mode state; LSB, degree, Cu and alpha from the run | repeat_c_rms (an estimate), each source in uV, tau_ns, gain_strobe, w_hold |
+| noise | .noise of the preamp with the top switch and arrays as kit units, referred by its gain at the strobe (R20); what the hold freezes: top minus (C_B/C_T) vbh against the held vcm, so VBH's noise on the B array counts (R20); the front end's noise at the decision from a second bias and front end with those loads, through the preamp's pole (R20); the StrongARM's estimate referred by the gain at the strobe; both front ends with their switches in the single-mode state; LSB, degree, Cu and alpha from the run. In the bench's own run (not the model's) the deck writes each term's integrated device noise, and `benches/noise_post.py` prints the five largest devices of the preamp, frozen and decision terms, with their 1/f parts, as text lines; it fails unless the devices sum to the term's total within 0.1 % | repeat_c_rms (an estimate), each source in uV, tau_ns, gain_strobe, w_hold |
 
 The comp bench's circuit (supply, controls, bias, vcm buffer, comparator and the stand-in
 top plate) is `benches/comp_stand.inc`, and the cdac bench's stand-ins are

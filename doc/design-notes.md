@@ -522,13 +522,85 @@ Runs: `make logic-run`, `make reset-run`, `make flow-run`, scratch d_cosim decks
 
 ## Repeatability margin (R27), 2026-12-26
 
-- **The goal of 0.225 C rms at every corner is not reached in the product yet.** The CI run
-  of 5316691 reads 0.2494 C at ff_hot (0.2260 at tt, 0.1971 at ss_cold). Scratch copies
-  of the noise deck (outside the project's benches, on edited copies of the cells) tried
-  the plan's filter: the bias block's outputs through rppd resistors into cap_cmim filter
-  capacitors, bias_ok's replica and delay source on the filtered vbp, and in some trials
-  a larger P1. The lowest estimates, from one trial variant, were 0.2188 C at ff_hot,
-  0.1980 at tt and 0.1729 at ss_cold; the variant's netlist was not kept in the project,
-  and its start-up rows with mismatch, the power-down current, the front end's rows and
-  the whole conversions were not run, so nothing landed. Several trials stopped with 'no
-  preamp pole found' or a negative estimate after a failed operating point.
+Runs: `signoff sim signoff/cictherm.toml noise|startup|idle|vcmstab|comp|fe|step --corner
+tt|ss_cold|ff_hot --samples 0 -j 1` (startup `--at vdd=1.14,1.26`), on each attempt's
+netlist; scratch copies of the noise deck's run folder with the bias subcircuit edited.
+
+- **The goal of 0.225 C rms at every corner is not reached in the product.** The branch's
+  bias is main's: 0.2494 C at ff_hot (0.2260 at tt, 0.1971 at ss_cold in the CI run of
+  5316691). Three attempts are recorded below; the filter reaches the goal, but no attempt
+  kept both the start-up rows and the operating points of the benches.
+- **What dominates, from the noise bench's new device print (main's bias, ff_hot, uV at
+  the top plate).** Frozen at the hold (29.0): the hold switch 15.4 and the top switch
+  14.9 (kT/C), then the bias core's P1 11.0 (8.4 of it 1/f), the vbn leg's PN 5.6, the
+  core's RC 5.2, M1 5.2 and P2 4.8, the vcm buffer's devices 3.6 to 3.7 each. Front end at
+  the decision (14.9): the second bias's P1 9.4 (1/f 4.7), RC 6.1, M1 5.3, P2 5.0, and the
+  centre source unit 3.7. Preamp (17.3): the input pair 11.6 each. So both bias terms are
+  the core's noise on vbp and vbn; its white part falls with a filter, P1's 1/f only
+  with area. At tt and ss_cold the same devices lead (P1 10.0 and 8.8 uV frozen, the
+  second bias's P1 8.5 and 7.3 uV at the decision); the branch's runs read 0.2260 and
+  0.1971 C there, as main's CI run.
+- **A filter gives about kT/C of the filtered line, whatever its time constant** (scratch
+  copies at ff_hot, rppd into cap_cmim on vbp, replica and delay source on the filtered
+  line): 52 kohm and 15 pF 0.2309 C; 26 kohm and 30 pF 0.2272 C; the same with P1, P2 and
+  PN at four times the area (8u/8u, 8u/16u, 8u/16.4u, RC 69.3u for the same current)
+  0.2209 C; with a vbn filter (51 kohm, 2.7 pF) instead 0.2234 C; both, 22.5 pF: 0.2183 C
+  at 35 kohm (tau 0.93 us) and 0.2188 C at 17 kohm (tau 0.46 us); both, 15 pF 0.2207 C.
+  The operating point is marginal: three copies failed it (52 kohm and 15 pF with the vbn
+  filter; 26 kohm and 30 pF with both filters and the larger P1; 17 kohm and 11.25 pF with
+  both) while their neighbours converged; the last converged with nodesets on the bias's
+  nodes and read 0.2223 C. Main's noise deck already needs dynamic gmin stepping for
+  each of its nine operating points.
+- **Attempt 1, filters only** (17 kohm into 22.5 pF on vbp, 51 kohm into 2.7 pF on vbn,
+  the larger P1, replica and delay on the filtered vbp): noise 0.2188 C at ff_hot, 0.1979
+  at tt, 0.1730 at ss_cold. Start-up broke: at tt, 1.14 V the front end's current over
+  the bench's last 5 us was 14.7 uA (case A) and 9.6 uA (case B) against 17.9 uA settled,
+  t_bias 17.0 and 15.2 us, and bias_ok did not rise within the bench's 30 us. Cause: the filtered line holds ~27 pF, which must
+  fall by about 0.55 V from VDDA at every enable (15 pC); through the filter's resistor
+  only the core's M2 (2 uA) can take it, and the core's start-up loop, slow in weak
+  inversion, dragged that line along.
+- **Attempt 2, a filter switch and a precharge until the delay's end** (commit adf1bd8,
+  taken back in the next commit): the filter's resistor is opened by a PMOS switch while
+  dlyb is high, so the core starts on its own line, and PF, eight PMOS units closed as a
+  diode, takes eight vbn units' current from KN, so vbp follows the core within about
+  0.1 us. Start-up held everywhere it ran: leads A/B 1.07/1.10 us at ff_hot, 1.14 V,
+  1.06/1.12 us at ff_hot, 1.26 V, 2.09/2.13 us and 1.98/2.01 us at ss_cold, 1.50/1.52 us
+  at tt, 1.14 V (main: 0.98 us least); t_bias at most 4.52 us (ss_cold, 1.14 V; main
+  2.63 us at ff_hot). What broke: the operating point failed in the noise bench at
+  ff_hot, in the comp bench at tt, 1.26 V and in the fe bench at ss_cold, so those rows
+  gave no value; at tt and ss_cold the noise bench read 0.1944 and 0.1808 C, but with
+  154.9 and 143.5 uV a degree against 152.4 and 150.7 uV in attempt 1, so its operating
+  point there is in doubt. i_pd at ff_hot, 85 C rose from 54.1 to 129.8 nA (KN, 16 um
+  wide, leaking with its drain at VDDA through the closed switches). Whole conversions
+  (step bench): t_valid 22.75 us at ss_cold and 20.25 us at ff_hot, bias_lead 4.21 and
+  3.35 us, t_off 1.00 us at both, i_off 13.2 and 136.2 nA; but step_err_lsb 1.63 at
+  ss_cold (limit 1; main 0.20 at worst) and 0.89 at ff_hot, with vcm_err_uv 10555 and
+  11095 (main's figures of this bench were not run here). vcmstab at tt: 69.8 deg, each
+  of its six operating points reached only by the transient fallback. comp at tt, 1.14 V: gain
+  13.76, vds_min_kt 8.54, dec_ok 1, vref_step_uv -1.35. startup_bias_lead_mismatch (ff_hot,
+  1.14 V, ten samples): two samples led by -0.08 and -0.17 us (case A), the other eight
+  by 0.83 to 1.50 us; when the switches open, vbp moves from the precharge's level to the
+  core's by the mismatch between the two paths, and in those samples the front end left
+  its 5 % band after bias_ok.
+- **Why the operating points failed** (scratch copies at ff_hot, operating point alone):
+  with the filter switch held closed and no precharge devices it converged; with the switch
+  read from dlyb it failed, as the circuit then has a second DC state (switch open, vbp
+  floating to VDDA, bias_ok low); with PF and KN present and their switches held open it
+  failed, and without either of them it converged. Nodesets on the bias's nodes did not
+  help. ngspice's convergence options (itl1, gminsteps, srcsteps) did not either.
+- **Attempt 3, a timer for the window** (not committed): the window read from a quarter
+  unit on vbc charging a capacitor from en, with clamps on PF's drain and KN's drain and
+  an en switch under KN. With 0.29 pF and KN on vbnc, and again with 0.6 pF and KN on ng
+  (sixteen copies of M1), the noise bench's operating point failed at ff_hot (also with
+  the timer's charging device turned fully on, and with nodesets on the window's nodes;
+  the timer alone, or the precharge with the window tied shut, converged). Start-up at
+  tt, 1.14 V: t_bias 15.4 and 14.5 us, then 16.5 and 13.3 us. Cause: the timer integrated
+  the core's current during its slow start, so the window shut about 1.4 us after en
+  with vbp near 0.75 V, and the NMOS diode switch passed only weakly while vbp was high
+  (Vgs about 0.5 V).
+- **Left for the next try:** the filter's charge at enable (about 15 pC) needs a path that
+  adds no second DC state and no idle stack of off devices, or the benches with an
+  operating point need it seeded as the model's decks are; a MOS capacitor would cut the
+  22.5 pF's area (six 50 um MIM squares, more than the bias's floor plan) but not the
+  charge, and a precharge that hands over to the filter must do so within the replica's
+  margin under mismatch.
