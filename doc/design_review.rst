@@ -7,7 +7,7 @@ the built design and of the precision-mode plan (R20 to R26) and the review of t
 mode as built and of the plan for CI's cost, the noise margin and the drawn DAC and
 comparator (R27 to R31), each with its
 failing case, severity, fix, the test or run that covers it and where it stands. Where
-it stands is the CI run of commit 5316691 (`.ci/run` on a clean clone, 2026-12-26; the same figures as the CI run of a900835) unless the row names another run; its figures
+it stands is the CI run of commit c28ff97 (`.ci/run` on a clean clone, 2026-12-26; the circuits as in the CI run of a900835) unless the row names another run; its figures
 are in the README. The second review's cases are described below the table.
 
 .. list-table::
@@ -202,7 +202,7 @@ are in the README. The second review's cases are described below the table.
      - every conversion: with aen falling at done, vh falls and the residue clamps silently
      - off is done delayed by two clocks in the logic; aen = en and not off at VDDA
      - rows frac_code_err (the residue's code, unclamped, within 0.5 LSB of 1024 mu), off_after_done and i_after_done at every corner; logic bench
-     - met: frac_code_err 0.098 LSB at most; off 1.000 us after done at every corner and temperature; 57.6 nA from done + 2 us at ff_hot
+     - met: frac_code_err 0.135 LSB at most; off 1.000 to 1.002 us after done at every corner and temperature; 57.4 nA from done + 2 us at ff_hot
    * - R24
      - A capacitance-only extraction of the DAC brings back the top plate's charge loss
      - high
@@ -235,16 +235,16 @@ are in the README. The second review's cases are described below the table.
      - CI could not finish on a two-core machine
      - high
      - 277 core-minutes against 120 minutes on two cores; 15 of 35 whole-circuit conversions repeated a condition
-     - one command bench, conv, converts each whole-circuit condition once (three temperatures a corner, five at tt) and runs the model's block decks for the model's code; the benches slope, trim and match are gone; the model bench's block decks are lean; the longest project rows come first
+     - one command bench, conv, converts each whole-circuit condition once (three temperatures a corner, five at tt) and runs the model's block decks for the model's code; the benches slope, trim and match are gone; the model bench's block decks are lean; whole-circuit runs step at most 20 ns and the comp bench 5 ns; no condition runs twice; the longest project rows come first and the shortest last
      - the CI run's duration and CPU time, printed by .ci/run; rows conv_temps and conv_temps_tt
-     - open: 35 min 36 s on 8 cores and 207.9 core-minutes against 30 minutes and 180 (README, CI's time); every row holds, SIGNOFF PASS for both configurations
+     - met: 22 min 3 s on 8 cores and 161.0 core-minutes against 30 minutes and 180 (README, CI's time; 32 min 29 s and 199.5 before this change); every row holds, SIGNOFF PASS for both configurations
    * - R29
      - A conversion bench that loops temperatures can hide a failed one
      - high
      - an invalid conversion at 85 C dropped its t_valid_us and t_valid passed on the other two; i_avg_ua at 85 C judged against the 27 C limit; runs shortened to done + 0.5 us lost the current after off
      - conv prints every conversion's figures under the same names and then exits non-zero unless each one completed with a valid code; i_avg_ua from the 27 C conversion alone; every run keeps its 3 us after done (the step bench's too)
      - rows conv_temps and conv_temps_tt (at least 3 and 5 conversions); rows t_valid, off_after_done and i_after_done judge every conversion's value
-     - met: 3 valid conversions at ss_cold and ff_hot, 5 at tt; i_avg_ua 49.9 uA from 27 C alone; t_off_us and i_off_na from every conversion (1.000 to 1.0004 us, at most 57.6 nA)
+     - met: 3 valid conversions at ss_cold and ff_hot, 5 at tt; i_avg_ua 49.9 uA from 27 C alone; t_off_us and i_off_na from every conversion (1.000 to 1.0019 us, at most 57.4 nA)
    * - R30
      - The extracted DAC's alpha is not the schematic's
      - high

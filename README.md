@@ -57,8 +57,8 @@ high on a supply ramp).
 
 ## Results
 
-Figures from the CI run of commit 5316691 (`.ci/run` on a clean clone with an empty
-HOME, 2026-12-26: rc 0, 35 min 36 s on 8 cores, 207.9 core-minutes of CPU), with
+Figures from the CI run of commit c28ff97 (`.ci/run` on a clean clone with an empty
+HOME, 2026-12-26: rc 0, 22 min 3 s on 8 cores, 161.0 core-minutes of CPU), with
 `signoff run signoff/cictherm.toml` ending SIGNOFF PASS and `signoff run
 signoff/cictherm_fe.toml` ending SIGNOFF PASS. Whole-circuit rows simulate the extracted
 front end (with the precision mode's switches) and the other blocks as schematics with
@@ -68,9 +68,10 @@ routed by the kit's stock OpenROAD flow. Corners: tt (1.2 V, 27 C), ss_cold (1.1
 -40 C), ff_hot (1.26 V, 85 C); every whole-circuit row reads the conv bench, which
 converts at -40, 27 and 85 C at each corner (at tt also 0 and 55 C); DAC rows also at
 -40, 27 and 85 C at each corner, comparator and start-up rows at 1.14 and 1.26 V at each
-corner. The worst value is shown. The circuits did not change since the CI run of a900835,
-and each figure below was read against this run's sign-off table. That run took longer than CI's budget of 30 minutes and 180
-core-minutes; the section CI's time below says why.
+corner. The worst value is shown. The circuits did not change since the CI run of a900835;
+the benches' time steps did (section CI's time), and each figure below was read against
+this run's sign-off table. The run is within CI's budget of 30 minutes and 180
+core-minutes.
 
 | row (specification) | limit | figure | source | where it stands |
 |---|---|---|---|---|
@@ -78,14 +79,14 @@ core-minutes; the section CI's time below says why.
 | no_early_sample, sampling after the front end is at 95 % | at least 0 us | 3.14 us (ff_hot, 85 C) | extracted | met |
 | i_conv, analog current from en to done | at most 60 uA at tt, 27 C | 49.9 uA | extracted | met |
 | i_pd, power-down current | at most 150 nA at ff_hot | 54.1 nA | extracted | met |
-| repeatability (estimate from .noise and kT/C) | at most 0.25 C rms | 0.2494 C rms (ff_hot) | schematic, extracted front end | met; an estimate, 0.3 % below the limit |
+| repeatability (estimate from .noise and kT/C) | at most 0.25 C rms | 0.2494 C rms (ff_hot) | schematic, extracted front end | met; an estimate, 0.3 % below the limit; the design review's goal of 0.225 C is not met (pending, review:R27) |
 | startup, en to bias (whole analog part) | at most 30 us | 2.63 us (ff_hot) | schematic, extracted front end | met |
 | vcm_stability, vcm loop's phase margin | at least 45 deg | 68.0 deg (ff_hot, idle load) | schematic | met |
 | slope | at least 1.25 codes/C | 1.298 codes/C (ss_cold) | extracted | met |
 | monotonic, smallest code step over 1 C steps | at least 0 | 1 code (every corner) | model | met |
 | dnl, worst of 30 mismatch samples | at most 0.5 LSB | 0.398 LSB | model | met |
 | trim_error, after the 27/85 C trim, 3 sigma of 30 samples | at most 2.0 C | 0.87 C | model | met |
-| trim_error_transistor, on fractional codes | at most 2.0 C at tt | 0.093 C | extracted | met |
+| trim_error_transistor, on fractional codes | at most 2.0 C at tt | 0.071 C | extracted | met |
 | model_match, at 27 C at every corner | at most 2 codes | 0 | model and extracted | met |
 | model_match_temps, at -40 and 85 C, tt | at most 2 codes | 0 | model and extracted | met |
 | logic_bench | 0 failures | 0 (306 SAR and 7495 trim cases) | RTL | met |
@@ -102,7 +103,7 @@ in single mode too (0.868 C, within the 13 % standard error of a 3 sigma of 30 s
 comparator's offset, which the precision mode is built to cancel; the model does not yet
 convert in that mode, so no figure of this project shows its error before trim yet.
 
-Codes at -40 / 27 / 85 C (1024 mu from the run's own VBH and VBL at the hold): 309 / 397 / 473 at tt (309.6 / 397.2 / 473.0), 309 / 396 / 471 at ss_cold (309.6 / 396.7 / 471.8), 308 / 396 / 472 at ff_hot (308.9 / 396.7 / 472.9).
+Codes at -40 / 27 / 85 C (1024 mu from the run's own VBH and VBL at the hold): 309 / 397 / 473 at tt (309.6 / 397.2 / 473.0), 309 / 396 / 471 at ss_cold (309.6 / 396.7 / 471.8), 308 / 396 / 473 at ff_hot (308.9 / 396.7 / 472.9).
 
 The project's own rows, which carry the design review's tests (Design review of cictherm),
 from the same run:
@@ -111,7 +112,7 @@ from the same run:
 |---|---|---|---|
 | conv_temps, conv_temps_tt, conversions with a valid code a corner (R28, R29) | at least 3, at tt 5 | 3, at tt 5 | met |
 | conv_hold, top plate open before the bottom plates move | at least 200 ns | 250 ns | met |
-| supply_step, -10 mV of VDDA during CONVERT | at most 1 LSB | 0.20 LSB | met |
+| supply_step, -10 mV of VDDA during CONVERT | at most 1 LSB | 0.23 LSB | met |
 | supply_step_timing, the step fell inside CONVERT | 1 | 1 | met |
 | comp_gain, both supply ends | 12 to 15 | 13.65 to 14.01 (gain at the strobe 9.69 to 11.57, printed) | met |
 | comp_vds, smallest preamp \|Vds\| at +-25 mV, both supply ends | at least 4 kT/q | 4.67 kT/q (ff_hot, 1.14 V) | met |
@@ -119,7 +120,7 @@ from the same run:
 | comp_ref_step, threshold shift for -10 mV of VDDA in the hold | within +-12 uV | at most 1.91 uV in size | met |
 | comp_offset (stretch), sigma of the model bench's 30 samples at tt | at most 157 uV (1 C) | 396 uV | missed, printed; a constant that the trim's offset and the precision mode's chop remove |
 | vcm_stability_mismatch, 30 samples at ss_cold | at least 45 deg | 60.6 deg | met |
-| pd_leakage, power-down current at every corner, -40 and 85 C | at most 150 nA | 54.1 nA (ff_hot, 85 C) | met |
+| pd_leakage, power-down current at tt and ss_cold, -40 and 85 C; pd_leakage_ff_cold at ff_hot, -40 C (ff_hot, 85 C is i_pd's run) | at most 150 nA | 16.0 nA (tt, 85 C); 5.9 nA | met |
 | cdac_settle, plain and complemented, through the front end's output gates, -40, 27 and 85 C | at most 700 ns | 691 ns (ss_cold, 85 C) | met |
 | cdac_break_before_make, plain and complemented | at least 0 ns | 0.24 ns (ff_hot, -40 C) | met |
 | cdac_chop_mirror, complemented steps against plain ones | at most 0.25 LSB | 0.121 LSB | met |
@@ -128,18 +129,18 @@ from the same run:
 | fe_slope, from VBH and VBL for the array's alpha | at least 1.25 codes/C | 1.298 codes/C (ss_cold) | met |
 | fe_curvature, after a two-point trim | at most 0.5 C | 0.19 C (ss_cold) | met |
 | fe_curvature_mismatch, 30 samples at tt, 3 sigma | at most 1.2 C | 0.60 C | met |
-| startup_bias_ok_after_bias_a / _b, both supply ends | at least 0 us | 0.98 / 0.98 us (ff_hot, 1.14 V) | met |
+| startup_bias_ok_after_bias_a / _b at each corner's own supply, _lo at 1.14 V (tt, ff_hot), _hi at 1.26 V (tt, ss_cold) | at least 0 us | 0.98 / 0.98 us (_lo, ff_hot) | met |
 | startup_bias_lead_mismatch, 10 samples at ff_hot, 1.14 V | at least 0 us | 0.66 us | met |
-| frac_code_err, the residue's code (unclamped) against 1024 mu, every corner and temperature (R23) | at most 0.5 LSB | 0.098 LSB | met: the residue is read while the analog is on |
-| off_after_done, the analog off after done (R23) | 0.9 to 1.1 us | 1.000 to 1.0004 us | met |
-| i_after_done, analog current from done + 2 us on, en high, ff_hot, -40, 27 and 85 C | at most 150 nA | 57.6 nA (85 C) | met |
-| prec_pair, the first two conversions of a precision enable, each against floor(1024 mu) | at most 1 LSB | 0 LSB (every corner) | met |
+| frac_code_err, the residue's code (unclamped) against 1024 mu, every corner and temperature (R23) | at most 0.5 LSB | 0.135 LSB | met: the residue is read while the analog is on |
+| off_after_done, the analog off after done (R23) | 0.9 to 1.1 us | 1.000 to 1.0019 us | met |
+| i_after_done, analog current from done + 2 us on, en high, ff_hot, -40, 27 and 85 C | at most 150 nA | 57.4 nA (85 C) | met |
+| prec_pair, the first two conversions of a precision enable, each against floor(1024 mu) | at most 1 LSB | 1 LSB (ff_hot: code 473, 1024 mu 472.90; 0 at tt and ss_cold) | met |
 | prec_pair_sequence, unit, swp and chp of those conversions | 1 | 1 | met |
 | logic_power, logic_leakage, measured | at least 0 | 37.7 uW, 368 nW | met |
 | fe_block_slope (cictherm_fe.toml), the extracted front end alone | at least 1.25 codes/C | 1.292 codes/C (ss_cold) | met; DRC clean, LVS match, 31816 um^2 |
 
 The precision pair on transistors (row prec_pair, same run): codes 397 and 397 at tt (1024 mu
-397.20 and 397.27); 309 and 309 at ss_cold (1024 mu 309.57 and 309.77); 472 and 472 at
+397.20 and 397.27); 309 and 309 at ss_cold (1024 mu 309.57 and 309.77); 473 and 472 at
 ff_hot (1024 mu 472.90 and 472.85), the second of each pair with the npn groups swapped,
 unit 1 on the I side and the DAC complemented.
 
@@ -161,39 +162,41 @@ crossings.
 
 ### CI's time
 
-CI took 35 min 36 s on 8 cores and 207.9 core-minutes, against 30 minutes and 180: the
-budget is not met yet (design review, R28). The benches slope, trim and match are gone;
-one command bench, conv, converts each whole-circuit condition once (11 conversions at the
-three corners, where conv, slope, trim and match made 26) and runs the model's block decks for
-its model codes. The model's block decks skip what the model does not read and start
-their later analyses from the operating point of their own first run; the fe bench's 30
-samples run the first sweep alone (bench fe_curv). Scratch simulations outside CI ran
-beside most of this run on the same 8 cores, so every run took longer than alone (the
-same precision pair took 35.4 minutes of run folders in the CI run of 519a147 and 45.5
-in this one). The run folders' minutes, from the newest file less the deck's time of
-writing (runs overlap and share the cores, so they add up to more than the CPU time):
+CI took 22 min 3 s on 8 cores and 161.0 core-minutes, within its budget of 30 minutes and
+180 (design review, R28); on a two-core machine its 161 CPU minutes take at least 81
+minutes, within that machine's 120. The same CI on a clean clone of 21bae70, the commit
+before this change, took 32 min 29 s and 199.5 core-minutes. What changed (design notes,
+CI's time and the conversion bench): the whole-circuit runs (conv, step, pair, idle) step
+at most 20 ns, the comp bench 5 ns where ngspice's default was 0.5 to 1 ns, the model's
+settling deck starts from a tracking operating point with half the transient, no
+condition runs twice (the start-up and power-down rows split by supply and temperature),
+and the short rows of 30 runs come last. A conversion's CPU time grows with the machine's
+load: 3.8 CPU minutes alone at tt, 27 C, and 3.4 to 5.1 in this run.
 
-| bench | runs (with the block decks' own runs) | minutes |
+CPU minutes of each bench's ngspice runs in that CI run, logged by a wrapper around
+ngspice that was put on PATH outside the project, with VLNGGEN set to ngspice's own
+vlnggen script, which the Makefile otherwise finds beside ngspice (the CI's own total,
+161.0, also holds the flow, about 6.6, the builds, the tests, DRC, LVS and extraction):
+
+| bench | ngspice runs | CPU minutes |
 |---|---|---|
-| conv | 39 | 130.0 |
-| model | 198 | 57.5 |
-| pair | 3 | 45.5 |
-| step | 3 | 28.6 |
-| startup | 19 | 24.5 |
-| comp | 6 | 15.1 |
-| cdac | 9 | 11.8 |
-| idle | 7 | 10.4 |
-| noise | 3 | 5.2 |
-| fe_curv | 30 | 2.8 |
-| vcmstab | 33 | 2.7 |
-| fe | 3 | 1.6 |
-| fe_block (cictherm_fe.toml) | 3 | 0.4 |
+| conv (11 conversions and the model's block decks) | 39 | 53.9 |
+| model (3 corners and 30 samples, 6 decks each) | 198 | 23.1 |
+| pair | 3 | 20.3 |
+| startup | 17 | 15.3 |
+| step | 3 | 11.8 |
+| cdac | 9 | 8.0 |
+| idle | 6 | 4.0 |
+| noise | 3 | 3.3 |
+| comp | 6 | 2.9 |
+| the planted faults' reruns | 19 | 2.5 |
+| fe_curv | 30 | 1.6 |
+| vcmstab | 33 | 1.5 |
+| fe | 3 | 1.0 |
+| fe_block (cictherm_fe.toml) | 3 | 0.2 |
 
-What is left: signoff starts its runs in the rows' order, so the precision pair starts
-after the model's 33 runs of the locked rows (13 minutes in) and the start-up bench's
-project rows run last; a whole conversion costs about 4.6 CPU minutes alone (KLU was
-slower, design notes), and 20 conversions' worth of transient remain (conv 11, the pair
-3 runs of two, the step 3).
+About 20 whole conversions' worth of transient remain (conv 11, the pair 3 runs of two,
+the step 3), 83 of the 150 ngspice minutes.
 
 ## The two commands
 

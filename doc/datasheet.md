@@ -8,9 +8,9 @@ mu = alpha dVbe / (VBH + alpha dVbe) in its own capacitor DAC, so the sensor nee
 a bandgap nor a reference buffer. The companion logic cictherm_trim turns the code into a
 temperature with two words fitted at 27 and 85 C, which hold the error within 2 C.
 
-Every figure below comes from the CI run of commit 5316691 (`.ci/run` on a clean clone
-with an empty HOME, 2026-12-26; the same figures as the CI run of a900835, the circuits
-unchanged), unless a row names another run. Each figure says
+Every figure below comes from the CI run of commit c28ff97 (`.ci/run` on a clean clone
+with an empty HOME, 2026-12-26; the circuits as in the CI run of a900835, the benches at
+coarser time steps), unless a row names another run. Each figure says
 where it comes from: **extracted** (whole circuit with the drawn front end's extracted
 capacitance and the other blocks as schematics with estimated wire loads), **schematic**
 (a block simulated from its netlist), **model** (the Python model in `model/`, its
@@ -112,7 +112,7 @@ is met; of the stretch rows the error after trim is met and the error before tri
 | monotonic: smallest code step over 1 C steps | at least 0 codes | 1 code (every corner) | model |
 | dnl: worst over all codes, worst of 30 mismatch samples | at most 0.5 LSB | 0.398 LSB | model |
 | trim_error: after the 27/85 C trim, 3 sigma of 30 samples | at most 2.0 C | 0.87 C | model |
-| trim_error_transistor: typical points after the trim | at most 2.0 C | 0.093 C | extracted |
+| trim_error_transistor: typical points after the trim | at most 2.0 C | 0.071 C | extracted |
 | model_match: model code against transistor code, 27 C | at most 2 codes | 0 (every corner) | model and extracted |
 | model_match_temps: the same at -40 and 85 C, tt | at most 2 codes | 0 | model and extracted |
 | logic_bench: failures of the logic's self-checking benches | 0 | 0 (306 SAR and 7495 trim cases) | RTL |

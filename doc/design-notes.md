@@ -566,6 +566,14 @@ Runs: `make logic-run`, `make reset-run`, `make flow-run`, scratch d_cosim decks
   ss_cold) the other ends: 7 start-up runs at the corners for 9, and 6 idle runs for 7.
 - **Row order**: the start-up rows follow the pair and the step, and the rows of 30 runs
   of a few seconds each come last, so that the cores stay full to the end.
+- **The CI run of c28ff97 (a clean clone, empty HOME, nothing else running) took 22 min 3
+  s and 161.0 core-minutes**, SIGNOFF PASS for both configurations, with the same ngspice
+  wrapper: conv 53.9, model 23.1, pair 20.3, startup 15.3, step 11.8, cdac 8.0, idle 4.0,
+  noise 3.3, comp 2.9, the faults 2.5, fe_curv 1.6, vcmstab 1.5, fe 1.0. Its figures
+  against the run of 21bae70: trim_error_transistor 0.093 to 0.071 C, frac_code_err
+  0.098 to 0.135 LSB, supply_step 0.20 to 0.23 LSB, off_after_done up to 1.0019 us, and
+  the ff_hot, 85 C code 472 to 473 in conv and the pair (1024 mu 472.90); every other
+  figure within its last printed digit, the model's and the comparator's included.
 
 ## Repeatability margin (R27), 2026-12-26
 
