@@ -573,7 +573,8 @@ Runs: `make logic-run`, `make reset-run`, `make flow-run`, scratch d_cosim decks
   against the run of 21bae70: trim_error_transistor 0.093 to 0.071 C, frac_code_err
   0.098 to 0.135 LSB, supply_step 0.20 to 0.23 LSB, off_after_done up to 1.0019 us, and
   the ff_hot, 85 C code 472 to 473 in conv and the pair (1024 mu 472.90); every other
-  figure within its last printed digit, the model's and the comparator's included.
+  row's figure as the README prints it, the model's rows included (the settling deck's
+  tau 86.42 to 86.41 ns at tt moved no model figure).
 
 ## Repeatability margin (R27), 2026-12-26
 
