@@ -571,7 +571,8 @@ Runs: `make logic-run`, `make reset-run`, `make flow-run`, scratch d_cosim decks
   wrapper: conv 53.9, model 23.1, pair 20.3, startup 15.3, step 11.8, cdac 8.0, idle 4.0,
   noise 3.3, comp 2.9, the faults 2.5, fe_curv 1.6, vcmstab 1.5, fe 1.0. Its figures
   against the run of 21bae70: trim_error_transistor 0.093 to 0.071 C, frac_code_err
-  0.098 to 0.135 LSB, supply_step 0.20 to 0.23 LSB, off_after_done up to 1.0019 us, and
+  0.098 to 0.135 LSB, supply_step 0.20 to 0.23 LSB, off_after_done up to 1.0019 us,
+  i_after_done 57.6 to 57.4 nA, and
   the ff_hot, 85 C code 472 to 473 in conv and the pair (1024 mu 472.90); every other
   row's figure as the README prints it, the model's rows included (the settling deck's
   tau 86.42 to 86.41 ns at tt moved no model figure).
