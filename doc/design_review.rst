@@ -235,7 +235,7 @@ are in the README. The second review's cases are described below the table.
      - CI could not finish on a two-core machine
      - high
      - 277 core-minutes against 120 minutes on two cores; 15 of 35 whole-circuit conversions repeated a condition
-     - one command bench, conv, converts each whole-circuit condition once (three temperatures a corner, five at tt) and runs the model's block decks for the model's code; the benches slope, trim and match are gone; the model bench's block decks are lean; whole-circuit runs step at most 20 ns and the comp bench 5 ns; no condition runs twice; the longest project rows come first and the shortest last
+     - one command bench, conv, converts each whole-circuit condition once (three temperatures a corner, five at tt) and runs the model's block decks for the model's code; the benches slope, trim and match are gone; the model bench's block decks are lean; whole-circuit runs step at most 20 ns and the comp bench 5 ns; no bench runs a condition twice; the longest project rows come first and the shortest last
      - the CI run's duration and CPU time, printed by .ci/run; rows conv_temps and conv_temps_tt
      - met: 22 min 3 s on 8 cores and 161.0 core-minutes against 30 minutes and 180 (README, CI's time; 32 min 29 s and 199.5 before this change); every row holds, SIGNOFF PASS for both configurations
    * - R29

@@ -168,8 +168,8 @@ minutes, within that machine's 120. The same CI on a clean clone of 21bae70, the
 before this change, took 32 min 29 s and 199.5 core-minutes. What changed (design notes,
 CI's time and the conversion bench): the whole-circuit runs (conv, step, pair, idle) step
 at most 20 ns, the comp bench 5 ns where ngspice's default was 0.5 to 1 ns, the model's
-settling deck starts from a tracking operating point with half the transient, no
-condition runs twice (the start-up and power-down rows split by supply and temperature),
+settling deck starts from a tracking operating point with half the transient, no bench
+runs a condition twice (the start-up and power-down rows split by supply and temperature),
 and the short rows of 30 runs come last. A conversion's CPU time grows with the machine's
 load: 3.8 CPU minutes alone at tt, 27 C, and 3.4 to 5.1 in this run.
 
