@@ -164,8 +164,9 @@ let sink_margin_kt = $mk_s
 echo "sink_margin_kt = $&sink_margin_kt"
 
 * every transient at steps of at most 5 ns (ngspice's default is the print step, 0.5 or
-* 1 ns): at tt, both supply ends, the figures within 0.3 ns and 0.03 uV at a third of the
-* CPU; only the offset search's last 8 uV step turned (an offset within +-8 uV either way)
+* 1 ns): at tt, both supply ends, a third of the CPU; vref_step within 0.003 uV, the
+* inputs at the strobe within 0.02 uV, vcm's figures within 0.3 uV, t_cmp within 0.3 ns;
+* the offset search's last 8 uV step turned (an offset within +-8 uV either way)
 * ================= offset: bisection on top - vh, hold closed =================
 * Decisions with the product's bit timing from t = 0 (prst 10..260 ns, strb 750..1000 ns),
 * ten halvings from 4.096 mV: the input at which cmp flips, to 8 uV, within +-8.2 mV.

@@ -230,7 +230,7 @@ are in the README. The second review's cases are described below the table.
      - ff_hot: 0.2494 C rms against 0.25; about 1 pF more on the top plate lowers the signal a degree by about 5 %
      - the plan's first choice: an RC filter on vbp toward the front end, with bias_ok's replica and delay source reading the filtered line
      - row repeatability at every corner; rows startup_bias_ok_after_bias_a, _b and startup_bias_lead_mismatch for bias_ok's lead once the filter is in; the noise bench prints the five largest devices of its preamp, frozen and decision terms (benches/noise_post.py)
-     - open after three recorded attempts (design notes, 2026-12-26): the product keeps main's bias, 0.2494 C rms at ff_hot. The print shows the bias core's P1 (11.0 uV frozen, 8.4 of it 1/f), PN, RC, M1 and P2 behind both bias terms. Attempt 1, RC filters on vbp (17 kohm, 22.5 pF) and vbn with P1 at four times the area, read 0.2188, 0.1979 and 0.1730 C at ff_hot, tt and ss_cold (signoff sim noise), but its 27 pF line left bias_ok low after 30 us (startup, tt, 1.14 V); attempt 2 (commit adf1bd8) added a filter switch and a precharge until the delay's end: startup rows held (leads 1.06 to 2.13 us), but the operating point failed in the noise bench at ff_hot, the comp bench at tt, 1.26 V and the fe bench at ss_cold, i_pd rose to 129.8 nA, step_err_lsb to 1.63 at ss_cold, and two of ten mismatch samples led by -0.08 and -0.17 us; attempt 3, a timer for the window, still failed the noise bench's operating point and started in 13 to 16 us
+     - open after three recorded attempts (design notes, 2026-12-26): the product's bias is unchanged, 0.2494 C rms at ff_hot. The print shows the bias core's P1 (11.0 uV frozen, 8.4 of it 1/f), PN, RC, M1 and P2 behind both bias terms. Attempt 1, RC filters on vbp (17 kohm, 22.5 pF) and vbn with P1 at four times the area, read 0.2188, 0.1979 and 0.1730 C at ff_hot, tt and ss_cold (signoff sim noise), but its 27 pF line left bias_ok low after 30 us (startup, tt, 1.14 V); attempt 2 (commit adf1bd8) added a filter switch and a precharge until the delay's end: startup rows held (leads 1.06 to 2.13 us), but the operating point failed in the noise bench at ff_hot, the comp bench at tt, 1.26 V and the fe bench at ss_cold, i_pd rose to 129.8 nA, step_err_lsb to 1.63 at ss_cold, and two of ten mismatch samples led by -0.08 and -0.17 us; attempt 3, a timer for the window, still failed the noise bench's operating point and started in 13 to 16 us
    * - R28
      - CI could not finish on a two-core machine
      - high

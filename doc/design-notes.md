@@ -519,8 +519,8 @@ Runs: `make logic-run`, `make reset-run`, `make flow-run`, scratch d_cosim decks
   33 model runs first), and the fe bench's 30 samples ran all six sweeps. Fixes: fe_curv,
   the nodesets above, and `make test` runs both configurations side by side.
 
-- **The CI run of 21bae70, repeated on a clean clone with no scratch runs beside it but a
-  helper's two or three ngspice runs, took 32 min 29 s and 199.5 core-minutes** (SIGNOFF
+- **The CI run of 21bae70, repeated on a clean clone with two or three scratch ngspice
+  runs beside it, took 32 min 29 s and 199.5 core-minutes** (SIGNOFF
   PASS for both configurations). A wrapper around ngspice, outside the project, logged each
   run's CPU time in minutes: conv 61.6 (11 conversions and the block decks), model 27.7,
   pair 27.6, startup 18.4, step 16.7, comp 9.0, cdac 8.7, idle 6.3, the faults 3.4, noise
@@ -553,7 +553,7 @@ Runs: `make logic-run`, `make reset-run`, `make flow-run`, scratch d_cosim decks
 - **The comp bench's transients ran at ngspice's default step**, the print step of 0.5 or
   1 ns, about 1.5 CPU minutes a run. At most 5 ns: at tt, both supply ends, 27 and 31 s
   against the CI run's 90 and 87; rows comp_gain, comp_vds and comp_decision the same at
-  ss_cold and ff_hot, comp_ref_step within 0.002 uV; the offset search's last 8 uV step
+  ss_cold and ff_hot, comp_ref_step within 0.0011 uV there (0.0023 uV at tt, 1.26 V); the offset search's last 8 uV step
   turned at tt, 1.26 V (+8 to -8 uV: the preamp and latch offset is within one step).
 - **The flow's detailed routing takes 5.4 CPU minutes**: 562 violations after its first
   iteration at 55 % and at 40 % utilisation alike, so pin access, not congestion; left as it
@@ -583,11 +583,11 @@ Runs: `signoff sim signoff/cictherm.toml noise|startup|idle|vcmstab|comp|fe|step
 tt|ss_cold|ff_hot --samples 0 -j 1` (startup `--at vdd=1.14,1.26`), on each attempt's
 netlist; scratch copies of the noise deck's run folder with the bias subcircuit edited.
 
-- **The goal of 0.225 C rms at every corner is not reached in the product.** The branch's
-  bias is main's: 0.2494 C at ff_hot (0.2260 at tt, 0.1971 at ss_cold in the CI run of
+- **The goal of 0.225 C rms at every corner is not reached in the product.** The product's
+  bias is unchanged: 0.2494 C at ff_hot (0.2260 at tt, 0.1971 at ss_cold in the CI run of
   5316691). Three attempts are recorded below; the filter reaches the goal, but no attempt
   kept both the start-up rows and the operating points of the benches.
-- **What dominates, from the noise bench's new device print (main's bias, ff_hot, uV at
+- **What dominates, from the noise bench's new device print (the product's bias, ff_hot, uV at
   the top plate).** Frozen at the hold (29.0): the hold switch 15.4 and the top switch
   14.9 (kT/C), then the bias core's P1 11.0 (8.4 of it 1/f), the vbn leg's PN 5.6, the
   core's RC 5.2, M1 5.2 and P2 4.8, the vcm buffer's devices 3.6 to 3.7 each. Front end at
@@ -595,8 +595,8 @@ netlist; scratch copies of the noise deck's run folder with the bias subcircuit 
   centre source unit 3.7. Preamp (17.3): the input pair 11.6 each. So both bias terms are
   the core's noise on vbp and vbn; its white part falls with a filter, P1's 1/f only
   with area. At tt and ss_cold the same devices lead (P1 10.0 and 8.8 uV frozen, the
-  second bias's P1 8.5 and 7.3 uV at the decision); the branch's runs read 0.2260 and
-  0.1971 C there, as main's CI run.
+  second bias's P1 8.5 and 7.3 uV at the decision); the bench read 0.2260 and
+  0.1971 C there, as in the CI run of 5316691.
 - **A filter gives about kT/C of the filtered line, whatever its time constant** (scratch
   copies at ff_hot, rppd into cap_cmim on vbp, replica and delay source on the filtered
   line): 52 kohm and 15 pF 0.2309 C; 26 kohm and 30 pF 0.2272 C; the same with P1, P2 and
@@ -606,7 +606,7 @@ netlist; scratch copies of the noise deck's run folder with the bias subcircuit 
   The operating point is marginal: three copies failed it (52 kohm and 15 pF with the vbn
   filter; 26 kohm and 30 pF with both filters and the larger P1; 17 kohm and 11.25 pF with
   both) while their neighbours converged; the last converged with nodesets on the bias's
-  nodes and read 0.2223 C. Main's noise deck already needs dynamic gmin stepping for
+  nodes and read 0.2223 C. The product's noise deck already needs dynamic gmin stepping for
   each of its nine operating points.
 - **Attempt 1, filters only** (17 kohm into 22.5 pF on vbp, 51 kohm into 2.7 pF on vbn,
   the larger P1, replica and delay on the filtered vbp): noise 0.2188 C at ff_hot, 0.1979
@@ -622,7 +622,7 @@ netlist; scratch copies of the noise deck's run folder with the bias subcircuit 
   diode, takes eight vbn units' current from KN, so vbp follows the core within about
   0.1 us. Start-up held everywhere it ran: leads A/B 1.07/1.10 us at ff_hot, 1.14 V,
   1.06/1.12 us at ff_hot, 1.26 V, 2.09/2.13 us and 1.98/2.01 us at ss_cold, 1.50/1.52 us
-  at tt, 1.14 V (main: 0.98 us least); t_bias at most 4.52 us (ss_cold, 1.14 V; main
+  at tt, 1.14 V (the product: 0.98 us least); t_bias at most 4.52 us (ss_cold, 1.14 V; the product
   2.63 us at ff_hot). What broke: the operating point failed in the noise bench at
   ff_hot, in the comp bench at tt, 1.26 V and in the fe bench at ss_cold, so those rows
   gave no value; at tt and ss_cold the noise bench read 0.1944 and 0.1808 C, but with
@@ -631,8 +631,8 @@ netlist; scratch copies of the noise deck's run folder with the bias subcircuit 
   wide, leaking with its drain at VDDA through the closed switches). Whole conversions
   (step bench): t_valid 22.75 us at ss_cold and 20.25 us at ff_hot, bias_lead 4.21 and
   3.35 us, t_off 1.00 us at both, i_off 13.2 and 136.2 nA; but step_err_lsb 1.63 at
-  ss_cold (limit 1; main 0.20 at worst) and 0.89 at ff_hot, with vcm_err_uv 10555 and
-  11095 (main's figures of this bench were not run here). vcmstab at tt: 69.8 deg, each
+  ss_cold (limit 1; the product 0.20 at worst) and 0.89 at ff_hot, with vcm_err_uv 10555 and
+  11095 (the product's step figures were not rerun beside them). vcmstab at tt: 69.8 deg, each
   of its six operating points reached only by the transient fallback. comp at tt, 1.14 V: gain
   13.76, vds_min_kt 8.54, dec_ok 1, vref_step_uv -1.35. startup_bias_lead_mismatch (ff_hot,
   1.14 V, ten samples): two samples led by -0.08 and -0.17 us (case A), the other eight
